@@ -1,0 +1,220 @@
+Hold with the dead zone narrowed
+
+* Feed the supply
+vsup vdd 0 {vdd}
+
+* Hold at the middle of the level range, so that the rising and the falling
+* approach are steps of the same size.
+* Approach the hold level twice
+vsrc_lumped src_lumped 0 pwl(0 1.5 5u 1.5 5.02u {(vdd+1)/2} 31u {(vdd+1)/2} 31.02u {vdd-0.5} 36u {vdd-0.5} 36.02u {(vdd+1)/2} 61u {(vdd+1)/2})
+vsrc_line src_line 0 pwl(0 1.5 5u 1.5 5.02u {(vdd+1)/2} 31u {(vdd+1)/2} 31.02u {vdd-0.5} 36u {vdd-0.5} 36.02u {(vdd+1)/2} 61u {(vdd+1)/2})
+
+* Drive the lumped load
+ibias_lumped vdd bias_lumped 1u
+rsrc_lumped src_lumped in_lumped 1k
+xlumped vdd 0 bias_lumped in_lumped out_lumped 0 0 0 0 0 vdd colbuf
+vprobe_lumped out_lumped load_lumped 0
+cload load_lumped 0 10p
+
+
+* Drive the column line
+ibias_line vdd bias_line 1u
+rsrc_line src_line in_line 1k
+xline vdd 0 bias_line in_line out_line 0 0 0 0 0 vdd colbuf
+vprobe_line out_line near_line 0
+xcolumn near_line far_line column
+
+
+* Measure the zone on a third buffer with its output forced
+ibias_probe vdd bias_probe 1u
+vforce out_probe 0 {(vdd+1)/2}
+vlevel level_probe 0 {(vdd+1)/2}
+vdiff src_probe level_probe 0
+rsrc_probe src_probe in_probe 1k
+xprobe vdd 0 bias_probe in_probe out_probe 0 0 0 0 0 vdd colbuf
+
+* Build the column line
+.subckt column near far
+c0 near 0 5p
+r1 near n1 200
+c1 n1 0 10p
+r2 n1 n2 200
+c2 n2 0 10p
+r3 n2 n3 200
+c3 n3 0 10p
+r4 n3 n4 200
+c4 n4 0 10p
+r5 n4 n5 200
+c5 n5 0 10p
+r6 n5 n6 200
+c6 n6 0 10p
+r7 n6 n7 200
+c7 n7 0 10p
+r8 n7 n8 200
+c8 n8 0 10p
+r9 n8 n9 200
+c9 n9 0 10p
+r10 n9 far 200
+c10 far 0 5p
+.ends
+
+.control
+* Run the transient
+set num_threads=1
+
+* Find the zone edges of the probe buffer
+* The edges are the input offsets where the output sources and sinks 1 uA.
+let zone_open = 1e30
+let offset = 0
+let shift = 0
+let base_source = 0
+let base_sink = 0
+let zone_trial = 1e30
+let zone_narrow = 1e30
+let edge_source = 1e30
+let edge_sink = 1e30
+dc vdiff -6m 6m 0.1m
+let input_offset = v(src_probe) - v(level_probe)
+meas dc edge_source find input_offset when i(vforce)=1u cross=1 > /dev/null
+meas dc edge_sink find input_offset when i(vforce)=-1u cross=1 > /dev/null
+let zone_open = edge_source - edge_sink
+
+* Keep the corner's own threshold shift of both sinks
+let base_source = @m.xprobe.xcmpp.xs.msky130_fd_pr__nfet_g5v0d10v5[delvto]
+let base_sink = @m.xprobe.xcmpn.xs.msky130_fd_pr__nfet_g5v0d10v5[delvto]
+
+* Shift both edges by a trial threshold step on the sinks
+* A lower threshold strengthens the sink of colbuf_cmpp and a higher one
+* weakens the sink of colbuf_cmpn, which moves both edges inwards.
+let shift = base_source - 1m
+alter @m.xprobe.xcmpp.xs.msky130_fd_pr__nfet_g5v0d10v5[delvto] = $&shift
+let shift = base_sink + 1m
+alter @m.xprobe.xcmpn.xs.msky130_fd_pr__nfet_g5v0d10v5[delvto] = $&shift
+let edge_source = 1e30
+let edge_sink = 1e30
+dc vdiff -6m 6m 0.1m
+let input_offset = v(src_probe) - v(level_probe)
+meas dc edge_source find input_offset when i(vforce)=1u cross=1 > /dev/null
+meas dc edge_sink find input_offset when i(vforce)=-1u cross=1 > /dev/null
+let zone_trial = edge_source - edge_sink
+
+* Close the zone edge to edge
+* This is the narrowest zone of the matching budget (about 4 sigma), where
+* the two edges meet.
+if (zone_open > 1e29) or (zone_trial > 1e29) or (zone_open - zone_trial < 0.1m)
+  echo Error: the zone could not be measured or does not respond to the sink shift
+  quit 1
+end
+let offset = 1m*zone_open/(zone_open - zone_trial)
+let shift = base_source - offset
+alter @m.xprobe.xcmpp.xs.msky130_fd_pr__nfet_g5v0d10v5[delvto] = $&shift
+alter @m.xlumped.xcmpp.xs.msky130_fd_pr__nfet_g5v0d10v5[delvto] = $&shift
+alter @m.xline.xcmpp.xs.msky130_fd_pr__nfet_g5v0d10v5[delvto] = $&shift
+let shift = base_sink + offset
+alter @m.xprobe.xcmpn.xs.msky130_fd_pr__nfet_g5v0d10v5[delvto] = $&shift
+alter @m.xlumped.xcmpn.xs.msky130_fd_pr__nfet_g5v0d10v5[delvto] = $&shift
+alter @m.xline.xcmpn.xs.msky130_fd_pr__nfet_g5v0d10v5[delvto] = $&shift
+let edge_source = 1e30
+let edge_sink = 1e30
+dc vdiff -6m 6m 0.1m
+let input_offset = v(src_probe) - v(level_probe)
+meas dc edge_source find input_offset when i(vforce)=1u cross=1 > /dev/null
+meas dc edge_sink find input_offset when i(vforce)=-1u cross=1 > /dev/null
+let zone_narrow = edge_source - edge_sink
+if zone_narrow > 1e29
+  echo Error: the narrowed zone was not measured
+  quit 1
+end
+let zone_open_mv = 1e3*zone_open
+let zone_narrow_mv = 1e3*zone_narrow
+let sink_shift_mv = 1e3*offset
+print zone_open_mv zone_narrow_mv sink_shift_mv
+save v(out_lumped) v(out_line) i(vprobe_lumped) i(vprobe_line)
+tran 5n 61u 0 5n
+
+* The measures write to /dev/null, which keeps the log to the figures, and a
+* failed measure still reports its error.
+* Measure the output ripple
+let ripple_lumped_rise = 1e30
+let ripple_lumped_fall = 1e30
+let ripple_line_rise = 1e30
+let ripple_line_fall = 1e30
+meas tran ripple_lumped_rise pp v(out_lumped) from=10u to=30u > /dev/null
+meas tran ripple_lumped_fall pp v(out_lumped) from=41u to=61u > /dev/null
+meas tran ripple_line_rise pp v(out_line) from=10u to=30u > /dev/null
+meas tran ripple_line_fall pp v(out_line) from=41u to=61u > /dev/null
+
+* Count current pulses above 1 uA
+let current_lumped = abs(i(vprobe_lumped))
+let current_line = abs(i(vprobe_line))
+let pulses = vector(4)
+let window = 0
+while window < 4
+  let start = 10u
+  if window > 1
+    let start = 41u
+  end
+  let count = 0
+  let above = 0
+  let k = 0
+  while k < length(time)
+    if (time[k] >= start) and (time[k] <= start + 20u)
+      let current = current_lumped[k]
+      if (window = 1) or (window = 3)
+        let current = current_line[k]
+      end
+      if current > 1u
+        if above = 0
+          let count = count + 1
+        end
+        let above = 1
+      else
+        let above = 0
+      end
+    end
+    let k = k + 1
+  end
+  let pulses[window] = count
+  let window = window + 1
+end
+
+* Report the worse approach
+if (ripple_lumped_rise > 1e29) or (ripple_lumped_fall > 1e29) or (ripple_line_rise > 1e29) or (ripple_line_fall > 1e29)
+  echo Error: an output ripple was not measured
+else
+  let ripple_lumped_rise = 1e3*ripple_lumped_rise
+  let ripple_lumped_fall = 1e3*ripple_lumped_fall
+  let ripple_line_rise = 1e3*ripple_line_rise
+  let ripple_line_fall = 1e3*ripple_line_fall
+  let pulses_lumped_rise = pulses[0]
+  let pulses_line_rise = pulses[1]
+  let pulses_lumped_fall = pulses[2]
+  let pulses_line_fall = pulses[3]
+  echo rising approach on 10 pF: $&ripple_lumped_rise mV and $&pulses_lumped_rise pulses
+  echo rising approach on the line: $&ripple_line_rise mV and $&pulses_line_rise pulses
+  echo falling approach on 10 pF: $&ripple_lumped_fall mV and $&pulses_lumped_fall pulses
+  echo falling approach on the line: $&ripple_line_fall mV and $&pulses_line_fall pulses
+  let ripple_lumped_mv = ripple_lumped_rise
+  if ripple_lumped_fall > ripple_lumped_mv
+    let ripple_lumped_mv = ripple_lumped_fall
+  end
+  let ripple_line_mv = ripple_line_rise
+  if ripple_line_fall > ripple_line_mv
+    let ripple_line_mv = ripple_line_fall
+  end
+  let pulses_lumped = pulses_lumped_rise
+  if pulses_lumped_fall > pulses_lumped
+    let pulses_lumped = pulses_lumped_fall
+  end
+  let pulses_line = pulses_line_rise
+  if pulses_line_fall > pulses_line
+    let pulses_line = pulses_line_fall
+  end
+  print ripple_lumped_mv ripple_line_mv pulses_lumped pulses_line
+end
+
+* Report the CPU time
+rusage time
+.endc
+
+.end

@@ -1,0 +1,148 @@
+Design review
+=============
+
+The tables keep the nine faults found in the plan before any circuit was
+designed and the four cases that a second reading of the plan added. Each
+fault has its failing case, its severity, the fix and the run that covers
+it. Results are from ``signoff run signoff/colbuf.toml`` on
+the schematic netlist at tt unless a corner is named.
+
+Faults of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - 1
+     - Comparator mismatch. An edge moves 2 I_MB0 / gm per unit of relative
+       current error (1.34 mV per 1 %). Small copies and sinks in weak
+       inversion give an edge sigma of 1.4 to 3 mV, so static_error fails at
+       ff_hot and the zone closes at ss_cold.
+     - serious
+     - Planned: copies near 260 um2 at gm/ID 3 /V and sinks near 1000 um2.
+       Not built in this revision: the copies are W/L 3/3 so that the PB
+       node stays fast enough for the loop (fault 10).
+     - ``trim`` (zone per sample, iq_samples, static_error). At tt the zone
+       ranges from closed to 5.6 mV, iq_samples reaches 37.4 uA (6 of 20
+       over 16 uA). Open, listed.
+   * - 2
+     - Copy VSD. The ``colbuf_cmpn`` copy sat near VDD - 0.5 V against MB's
+       1.1 V, so channel-length modulation made it 2 to 34 % strong and both
+       outputs conducted at rest.
+     - serious
+     - MB and both copies are wide-swing cascoded from PC. The sink of
+       ``colbuf_cmpp`` also got a second cascode, because impact ionization
+       in a single cascode moved the upper edge by -2.9 mV/V of supply.
+     - ``iq`` 8.44 uA; ``hold`` at ff_hot 0.37 mV on 10 pF, 0 pulses. The
+       crossings are listed as not run yet.
+   * - 3
+     - Gate-to-OUT damping capacitor. It takes the slew current and kicks OUT
+       across the zone on each gate's return.
+     - serious
+     - No capacitor from a gate to OUT. Damping goes from OUT into a cascode
+       source that does not swing.
+     - ``step`` 2.00 / 1.93 us rise / fall; ``hold`` 0.53 mV on 10 pF,
+       0 pulses.
+   * - 4
+     - Drift across the zone at ff_hot. The idle comparator node sits a few
+       Ut from its rail, the output device leaks, and OUT crosses the zone
+       within 20 us after an approach from above.
+     - moderate
+     - The ``hold`` bench measures after a rising and after a falling
+       approach and prints the worse.
+     - ``hold`` ff_hot 0.37 mV. At ss_cold OUT drifts 6.03 mV on 10 pF with
+       no pulse. Open, listed under ripple_lumped.
+   * - 5
+     - Trim staircase. Levels of 1.3 V + 0.5 V k missed both ends of the
+       range, and codes below mid were extrapolated across bit 5.
+     - serious
+     - Levels 1.5 V + 0.5 V k to VDD - 0.5 V, entered from 1.3 V and
+       VDD - 0.3 V and not judged there. The tester interpolates each side
+       of mid code on its own.
+     - ``trim`` static_error 3.56 mV worst of 20 at tt; tester pytest cases.
+   * - 6
+     - CI time. The trim command needs two ngspice runs per sample, 120 in
+       all.
+     - moderate
+     - Each run is held by its step and point counts, never a timer.
+     - ``trim`` runs took at most 20 s of CPU each. The whole sign-off took
+       7.6 minutes on 8 cores.
+   * - 7
+     - gm/ID. The plan's 27 /V made the step and the zone 25 % too large at
+       ff_hot.
+     - moderate
+     - Pair at W/L 80/2, unit current near 8.6 nA, budgets from the kit's
+       values.
+     - ``trimdac`` step 0.64 to 0.74 mV at tt and up to 1.25 mV at ff_hot.
+       At ss_cold the smallest step is 0.43 mV, under 0.5 mV. Open, listed.
+   * - 8
+     - Edge formula. With d taken as the sink's offset the zone came out a
+       third narrower than intended.
+     - moderate
+     - d referred to I_MB0, and the sinks set by DC sweeps with OUT forced.
+     - ``trimdac`` zone 2.45 mV at mid code.
+   * - 9
+     - Planted fault. A ``colbuf_cmpp`` sink of k/2 + d makes the zones
+       complementary, so iq cannot catch it.
+     - moderate
+     - Plant the two sinks swapped, which overlaps the zones.
+     - Not built yet, listed.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - 10
+     - The loop leaves out the PB pole. At 10 pF the output integrator
+       N k gm / 2 C_L is near 500 Mrad/s against a PB pole near 3 Mrad/s, so
+       the buffer oscillates, and damping large enough for the slow PB node
+       limits slewing to about 0.3 V/us.
+     - serious
+     - Held. The first cut cycled by 4 V on 10 pF. MB and the copies were
+       cut to W/L 3/3 (PB near 10 ns), a 0.75 pF MIM capacitor goes from OUT
+       into the sink cascode source of ``colbuf_cmpp`` and the copy cascode
+       source of ``colbuf_cmpn``, and NC and PC carry 2 pF of gate
+       capacitance each. Slewing is about 3 V/us.
+     - ``hold`` and ``step`` at every corner: no pulse on either load,
+       settling 2.00 us at tt. Settling at ff_hot (4.43 / 5.19 us) is open,
+       listed.
+   * - 11
+     - The trim bench re-trimmed at each corner's temperature, which hides the
+       drift of a part trimmed once.
+     - serious
+     - Held. The ``trim`` command runs the tester's measurement at the
+       corner's process but 27 C and 5.0 V, then judges that code at the
+       corner's temperature and supply, with the same mismatch draw.
+     - ``trim`` static_error 6.27 mV at ff_hot and 5.06 mV at ss_cold.
+       Open, listed.
+   * - 12
+     - Mismatch can narrow the zone below the gate kick, and no row held the
+       buffer on such a part.
+     - serious
+     - Held as a case. The ``hold_narrow`` bench shifts the thresholds of
+       both sinks until the zone is closed edge to edge (the 4 sigma part of
+       the matching budget), then runs the hold on both loads. It has its
+       own rows at every corner.
+     - ``hold_narrow``: zone 0.12 mV at tt, ripple at most 0.003 mV at all
+       three corners, no pulse.
+   * - 13
+     - Interpolating from code 16 to 32 spreads bit 5's weight error over
+       codes that do not use bit 5.
+     - moderate
+     - Held. The tester also measures code 31 and fits codes 16 to 31 and
+       32 to 48 on their own.
+     - pytest case with bit 5 two percent heavy (``part_bit5_heavy``).
