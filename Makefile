@@ -7,13 +7,16 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := bias input trimdac cmpp cmpn output
 LEAVES := $(CELLS:%=build/xschem/colbuf_%.spice)
 FLAT := build/netlist/colbuf_flat.spice
+LAYOUT_NETLIST ?= $(FLAT)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+GDS := build/layout/colbuf.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF_FLAGS ?=
 
 # Private HOME for xschem, which keeps its state there
 XSCHEM_HOME := $(CURDIR)/build/xschem/home
 
-.PHONY: all netlist test signoff check clean
+.PHONY: all netlist layout layout-png test signoff crossings check clean
 .DELETE_ON_ERROR:
 
 all: netlist
@@ -31,11 +34,25 @@ netlist: $(LEAVES)
 	python3 scripts/assemble_netlist.py --schematics xschem --leaves build/xschem \
 	  --top spice/colbuf.spice --out $(FLAT)
 
+# Draw the buffer with the sizes of LAYOUT_NETLIST, which make netlist writes
+# Magic goes on after a script error, so the GDS is removed first and must be there again at the end.
+layout:
+	@test -s $(LAYOUT_NETLIST) || { echo "no netlist at $(LAYOUT_NETLIST): run make netlist first" >&2; exit 1; }
+	@mkdir -p build/layout
+	@rm -f $(GDS)
+	COLBUF_NETLIST=$(LAYOUT_NETLIST) magic -dnull -noconsole -rcfile $(MAGICRC) layout/colbuf.tcl < /dev/null
+	@test -s $(GDS) || { echo "magic wrote no $(GDS)" >&2; exit 1; }
+
+# Draw a picture of the buffer for the documents
+layout-png:
+	@test -s $(GDS) || { echo "no layout at $(GDS): run make layout first" >&2; exit 1; }
+	klayout -zz -r layout/png.py -rd gds=$(GDS) -rd png=doc/layout.png
+
 test:
 	python3 -m pytest -q tests
 
 # Run every configuration, then fail on any FAIL or ERROR verdict
-signoff: netlist
+signoff: netlist layout
 	@test -n "$(CONFIGS)" || { echo "no signoff configuration in signoff/" >&2; exit 1; }
 	@mkdir -p build/signoff
 	@status=0; \
@@ -54,9 +71,13 @@ signoff: netlist
 	done; \
 	exit $$status
 
+# Run the short benches at the crossings of the corners, outside CI
+crossings: netlist
+	python3 scripts/crossings.py
+
 check:
 	$(MAKE) test
 	$(MAKE) signoff
 
 clean:
-	rm -rf build/xschem $(FLAT)
+	rm -rf build/xschem build/layout $(FLAT)

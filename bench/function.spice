@@ -51,6 +51,10 @@ c10 far 0 5p
 .control
 * Run and take the error
 set num_threads=1
+
+* Use gear integration, which gets through the low-supply part of the ramp at
+* ss_cold where trapezoidal steps collapse.
+option method=gear
 save v(in) v(far)
 tran 5n 68u 0 5n
 let error = abs(v(far) - v(in))

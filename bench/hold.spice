@@ -66,7 +66,7 @@ meas tran ripple_lumped_fall pp v(out_lumped) from=41u to=61u > /dev/null
 meas tran ripple_line_rise pp v(out_line) from=10u to=30u > /dev/null
 meas tran ripple_line_fall pp v(out_line) from=41u to=61u > /dev/null
 
-* Count current pulses above 1 uA
+* Count current pulses above 100 nA
 let current_lumped = abs(i(vprobe_lumped))
 let current_line = abs(i(vprobe_line))
 let pulses = vector(4)
@@ -85,7 +85,7 @@ while window < 4
       if (window = 1) or (window = 3)
         let current = current_line[k]
       end
-      if current > 1u
+      if current > 100n
         if above = 0
           let count = count + 1
         end

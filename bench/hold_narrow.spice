@@ -79,17 +79,25 @@ meas dc edge_source find input_offset when i(vforce)=1u cross=1 > /dev/null
 meas dc edge_sink find input_offset when i(vforce)=-1u cross=1 > /dev/null
 let zone_open = edge_source - edge_sink
 
-* Keep the corner's own threshold shift of both sinks
-let base_source = @m.xprobe.xcmpp.xs.msky130_fd_pr__nfet_g5v0d10v5[delvto]
-let base_sink = @m.xprobe.xcmpn.xs.msky130_fd_pr__nfet_g5v0d10v5[delvto]
+* Keep the corner's own threshold shift of the edge devices
+* The upper edge is set by the two PMOS sources into GP, the lower one by the
+* two NMOS sinks under GN.
+let base_source0 = @m.xprobe.xcmpp.xs0.msky130_fd_pr__pfet_g5v0d10v5[delvto]
+let base_source1 = @m.xprobe.xcmpp.xs1.msky130_fd_pr__pfet_g5v0d10v5[delvto]
+let base_sink0 = @m.xprobe.xcmpn.xk0.msky130_fd_pr__nfet_g5v0d10v5[delvto]
+let base_sink1 = @m.xprobe.xcmpn.xk1.msky130_fd_pr__nfet_g5v0d10v5[delvto]
 
-* Shift both edges by a trial threshold step on the sinks
-* A lower threshold strengthens the sink of colbuf_cmpp and a higher one
-* weakens the sink of colbuf_cmpn, which moves both edges inwards.
-let shift = base_source - 1m
-alter @m.xprobe.xcmpp.xs.msky130_fd_pr__nfet_g5v0d10v5[delvto] = $&shift
-let shift = base_sink + 1m
-alter @m.xprobe.xcmpn.xs.msky130_fd_pr__nfet_g5v0d10v5[delvto] = $&shift
+* Shift both edges by a trial threshold step
+* A higher threshold shift weakens both the PMOS sources and the NMOS sinks,
+* which moves both edges inwards.
+let shift = base_source0 + 1m
+alter @m.xprobe.xcmpp.xs0.msky130_fd_pr__pfet_g5v0d10v5[delvto] = $&shift
+let shift = base_source1 + 1m
+alter @m.xprobe.xcmpp.xs1.msky130_fd_pr__pfet_g5v0d10v5[delvto] = $&shift
+let shift = base_sink0 + 1m
+alter @m.xprobe.xcmpn.xk0.msky130_fd_pr__nfet_g5v0d10v5[delvto] = $&shift
+let shift = base_sink1 + 1m
+alter @m.xprobe.xcmpn.xk1.msky130_fd_pr__nfet_g5v0d10v5[delvto] = $&shift
 let edge_source = 1e30
 let edge_sink = 1e30
 dc vdiff -6m 6m 0.1m
@@ -106,14 +114,30 @@ if (zone_open > 1e29) or (zone_trial > 1e29) or (zone_open - zone_trial < 0.1m)
   quit 1
 end
 let offset = 1m*zone_open/(zone_open - zone_trial)
-let shift = base_source - offset
-alter @m.xprobe.xcmpp.xs.msky130_fd_pr__nfet_g5v0d10v5[delvto] = $&shift
-alter @m.xlumped.xcmpp.xs.msky130_fd_pr__nfet_g5v0d10v5[delvto] = $&shift
-alter @m.xline.xcmpp.xs.msky130_fd_pr__nfet_g5v0d10v5[delvto] = $&shift
-let shift = base_sink + offset
-alter @m.xprobe.xcmpn.xs.msky130_fd_pr__nfet_g5v0d10v5[delvto] = $&shift
-alter @m.xlumped.xcmpn.xs.msky130_fd_pr__nfet_g5v0d10v5[delvto] = $&shift
-alter @m.xline.xcmpn.xs.msky130_fd_pr__nfet_g5v0d10v5[delvto] = $&shift
+let shift = base_source0 + offset
+alter @m.xprobe.xcmpp.xs0.msky130_fd_pr__pfet_g5v0d10v5[delvto] = $&shift
+let shift = base_source1 + offset
+alter @m.xprobe.xcmpp.xs1.msky130_fd_pr__pfet_g5v0d10v5[delvto] = $&shift
+let shift = base_sink0 + offset
+alter @m.xprobe.xcmpn.xk0.msky130_fd_pr__nfet_g5v0d10v5[delvto] = $&shift
+let shift = base_sink1 + offset
+alter @m.xprobe.xcmpn.xk1.msky130_fd_pr__nfet_g5v0d10v5[delvto] = $&shift
+let shift = base_source0 + offset
+alter @m.xlumped.xcmpp.xs0.msky130_fd_pr__pfet_g5v0d10v5[delvto] = $&shift
+let shift = base_source1 + offset
+alter @m.xlumped.xcmpp.xs1.msky130_fd_pr__pfet_g5v0d10v5[delvto] = $&shift
+let shift = base_sink0 + offset
+alter @m.xlumped.xcmpn.xk0.msky130_fd_pr__nfet_g5v0d10v5[delvto] = $&shift
+let shift = base_sink1 + offset
+alter @m.xlumped.xcmpn.xk1.msky130_fd_pr__nfet_g5v0d10v5[delvto] = $&shift
+let shift = base_source0 + offset
+alter @m.xline.xcmpp.xs0.msky130_fd_pr__pfet_g5v0d10v5[delvto] = $&shift
+let shift = base_source1 + offset
+alter @m.xline.xcmpp.xs1.msky130_fd_pr__pfet_g5v0d10v5[delvto] = $&shift
+let shift = base_sink0 + offset
+alter @m.xline.xcmpn.xk0.msky130_fd_pr__nfet_g5v0d10v5[delvto] = $&shift
+let shift = base_sink1 + offset
+alter @m.xline.xcmpn.xk1.msky130_fd_pr__nfet_g5v0d10v5[delvto] = $&shift
 let edge_source = 1e30
 let edge_sink = 1e30
 dc vdiff -6m 6m 0.1m
@@ -144,7 +168,7 @@ meas tran ripple_lumped_fall pp v(out_lumped) from=41u to=61u > /dev/null
 meas tran ripple_line_rise pp v(out_line) from=10u to=30u > /dev/null
 meas tran ripple_line_fall pp v(out_line) from=41u to=61u > /dev/null
 
-* Count current pulses above 1 uA
+* Count current pulses above 100 nA
 let current_lumped = abs(i(vprobe_lumped))
 let current_line = abs(i(vprobe_line))
 let pulses = vector(4)
@@ -163,7 +187,7 @@ while window < 4
       if (window = 1) or (window = 3)
         let current = current_line[k]
       end
-      if current > 1u
+      if current > 100n
         if above = 0
           let count = count + 1
         end

@@ -59,7 +59,8 @@ let fall_tail = 1e30
 meas tran rise_tail max error from=16.5u to=17u > /dev/null
 meas tran fall_tail max error from=28.5u to=29u > /dev/null
 
-* Report both settling times
+* Report both settling times and the worse of the two
+let settle_us = -1
 if (rise_exit > 1e29) or (rise_tail > 1e29)
   echo Error: the rising step was not measured
 else
@@ -69,6 +70,7 @@ else
   else
     let settle_rise_us = 1e6*(rise_exit - 5u)
     print settle_rise_us
+    let settle_us = settle_rise_us
   end
 end
 if (fall_exit > 1e29) or (fall_tail > 1e29)
@@ -80,6 +82,12 @@ else
   else
     let settle_fall_us = 1e6*(fall_exit - 17u)
     print settle_fall_us
+    if settle_us >= 0
+      if settle_fall_us > settle_us
+        let settle_us = settle_fall_us
+      end
+      print settle_us
+    end
   end
 end
 

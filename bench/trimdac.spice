@@ -178,7 +178,8 @@ if broken = 0
     let range_mv = lower_range
   end
   let zone_mv = 1e3*(source[32] - sink[32])
-  print step_min_mv step_max_mv range_mv zone_mv
+  let centre_mv = 1e3*centre[32]
+  print step_min_mv step_max_mv range_mv zone_mv centre_mv
 end
 
 * Report the CPU time

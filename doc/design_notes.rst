@@ -2,9 +2,11 @@ Design notes
 ============
 
 These notes keep each design failure met while the buffer was brought up,
-with its cause and the fix that went into the cells. Figures come from
-hand-run ngspice decks on the cell netlists at tt, 5.0 V, 27 C, before the
-sign-off benches existed, unless a bench or a corner is named.
+with its cause and the fix that went into the cells. The first part covers
+the first circuit, which compared copies of a mirror node against sinks.
+The second part covers the split-pair comparator that replaced it. Figures
+come from hand-run ngspice decks on the cell netlists at tt, 5.0 V, 27 C, or
+from ``signoff sim`` of a bench on the schematic, as each note says.
 
 Limit cycle at 10 pF
 --------------------
@@ -105,3 +107,145 @@ in about half of the samples, where both output devices conduct at rest
 (idle current up to 37 uA). This stays open in ``signoff/pending``. A way to
 keep large matched devices for the DC ratio while a small fast path carries
 the signal is still to be designed.
+
+Split-pair comparator
+=====================
+
+The notes below were met while the comparator path was rebuilt around a pair
+split into quarters. Figures marked DC come from a hand-run deck with OUT
+forced and the input swept, where an edge is the input offset at which the
+output sources or sinks 1 uA. Bench figures come from ``signoff sim`` on the
+schematic netlist.
+
+Matched copies on the loop node
+-------------------------------
+
+The first circuit's comparators copied the mirror node PB, so every matched
+device sat on a node of the loop. Copies large enough for a 0.5 mV edge made
+PB too slow, and the W/L 3/3 copies gave an untrimmed offset sigma of 4.8 mV.
+A shunted mirror would have left MB a small standing current, but then one
+comparator's slewing current is bounded by that standing current. The pair was
+split into quarters instead, and each comparator holds the drain current of
+one IN quarter against unit sources. No mirror carries the signal.
+
+Pair drains at different voltages
+---------------------------------
+
+With the quarters' drains on GP, DX and VDD, their VDS differed by up to 1 V
+and the pair's channel-length modulation (about 1 % per volt) moved the zone
+centre. The DC centre at ff_hot ran from -0.5 mV at 1.5 V to 3.5 mV at 5.0 V.
+Every quarter now sits under cascodes from one gate, so all four run at one
+VDS.
+
+Cascode bias in the way of the top level
+----------------------------------------
+
+A fixed cascode gate cannot leave the pair 0.15 V of VDS at IN = VDD - 0.5 V
+and still keep it out of the steep part of its output curve at 1.5 V. A
+replica diode from the tail node fixed the VDS, but its current flowed into
+the tail, and its PMOS source lost headroom near the top, which moved the DC
+centre by 2.4 mV over the range at tt. The gate is now a PMOS follower of the
+tail node, which draws no current from the tail.
+
+Impact ionization in the cascodes
+---------------------------------
+
+At 105 C and 5.5 V the PU reference carried 1.2 % more than its feeder,
+because the feeder's cascode stood 3.75 V across drain and source and its
+drain current included 5.8 nA of impact-ionization current. A cascode at
+1.5 uA carries 0.9 nA of it at 3.0 V and 22 nA at 3.9 V, against a DAC unit
+of 13.9 nA. Every NMOS path that crosses more than 3 V now has a second
+cascode, gated by PC in the bias lines and the DAC and by the second follower
+``cg2`` in the pair.
+
+Tail cascode in triode at the low level
+---------------------------------------
+
+With the cascode bias of the first circuit the tail cascode went into triode
+at IN = 1.5 V, and the tail units took 0.54 V of VDS there against 0.82 V at
+mid range. The DC centre moved by 2.4 mV from 1.5 V to 4.5 V. The tail
+cascode gate NT now comes from its own diode, which puts the units near
+0.3 V, and the other NMOS cascodes take NT at the tail's current density.
+
+PMOS sources into GP out of headroom
+------------------------------------
+
+GP sits only 0.4 to 0.6 V below VDD at the edge, where MPD just conducts.
+Cascoded PMOS sources into GP were crushed there, 13 nA short of the
+reference at ff_hot. The sources into GP are single PMOS units of W/L 8/20,
+whose VDSAT of about 0.3 V fits under the edge voltage.
+
+Slow node between the cascodes
+------------------------------
+
+Moving the sources to KA, between the two cascodes of M1a, gave them headroom,
+but KA then carried the damping capacitor and swung between rest and
+conduction with only the small excess current to move it. A step into 10 pF
+ended in a 20 mV relaxation cycle at tt. The comparison went back to GP, and
+the damping capacitor stays on KA, which now carries the whole quarter
+current at all times.
+
+DAC switch leakage at 105 C
+---------------------------
+
+At ff_hot each DAC unit behind an open switch of W/L 1/0.5 still drew 0.64 nA
+through it, and at mid code 31 units are off, 1.25 units of current in all.
+The switches are W/L 1/2.
+
+Limit cycle at the zone edge
+----------------------------
+
+With the edges one unit outside the balance current on each side, the loop
+rested with MPD and MND off. After a step into 10 pF, OUT cycled between the
+edges at 8 mV peak to peak at tt, and with the edges exactly at the balance
+current ``hold`` still read 2.8 mV at ss_cold. The edges now overlap by one
+unit on each side, so each comparator node keeps about 14 nA flowing and
+stays low-impedance.
+
+Standing current over the idle budget
+-------------------------------------
+
+The one-unit overlap made MP and MN copy the standing current, and ``iq``
+read 18.2 to 19.9 uA at tt. A shunt diode beside MPD and beside MND, several
+times wider and degenerated by a W/L 0.42/20 device, now takes most of the
+standing current, so the output devices copy a tenth of it. ``iq`` reads
+14.8 uA at tt with a shunt ten times the diode. A shunt gated from VDD and VSS
+stole slewing current and ``step`` read 3.13 us at ff_hot. Gated by NT and
+PC, the shunt saturates near 100 nA.
+
+Damping against slewing
+-----------------------
+
+The damping capacitor sets both the loop and the slew rate. At 0.3 pF the
+10 pF hold cycled at 94 mV peak to peak at tt (``hold``), at 0.75 pF with
+N = 143 the line settled in 4.4 us (``step``). 0.5 pF with N_p = 381 and
+N_n = 238 settles in 2.7 us at tt and holds both loads.
+
+Longer output devices
+---------------------
+
+The output devices' channel-length modulation, times the standing current,
+moves the error with the output level. MP and MN were tried at L = 1 um with
+twice the width. Their gate capacitance slowed GP and GN, the 10 pF hold
+cycled at 19 mV at tt and ``step`` read 5.2 us. L stays at 0.5 um and the
+error over the input range stays open.
+
+DAC line too slow after the supply ramp
+---------------------------------------
+
+The ``function`` bench found 12 misses at tt, every level about 30 mV off.
+The DAC line ND carries the gates of 80 DAC units, and a four-to-one PMOS
+divider fed it with 125 nA, so it settled some 60 us after the supply ramp.
+With the divider replaced by one PMOS unit into a 36-unit diode (0.5 uA) the
+line still took 20 us after the ramp, and five levels missed. A MIM capacitor
+of 3.2 pF from VDD now lifts ND while the supply ramps, and ``function``
+reads no miss at tt. 1.8 pF left the first level 30 mV off at tt, and 3.8 pF
+overshot at ff_hot (14 mV on the first level). The capacitor couples about a
+sixth of any supply ripple into ND, which the trim current follows.
+
+Trapezoidal steps at the bottom of the ramp
+-------------------------------------------
+
+At ss_cold the ``function`` transient stopped with "timestep too small" near
+1.6 V of supply, while the bias lines were still coming up. The bench runs
+with gear integration, which gets through the ramp.

@@ -146,3 +146,153 @@ Cases of the second review
      - Held. The tester also measures code 31 and fits codes 16 to 31 and
        32 to 48 on their own.
      - pytest case with bit 5 two percent heavy (``part_bit5_heavy``).
+
+Review of the first circuit
+---------------------------
+
+The first circuit was run at every corner with 20 samples, and its
+architecture revision was read again. The cases below keep that review's
+numbers. Results are from ``signoff run signoff/colbuf.toml`` on the
+schematic of the split-pair comparator unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - 10
+     - Comparator matching against PB speed. Copies of W/L 3/3 gave an
+       untrimmed offset sigma of 4.8 mV and idle current up to 37 uA.
+     - serious
+     - PB removed. Each comparator holds the drain current of one IN quarter
+       of the pair against unit sources, so no matched device sits on a loop
+       node.
+     - ``trim``: offset sigma 1.52 / 1.47 / 1.58 mV at tt / ss_cold /
+       ff_hot, above the 1.2 mV aim and listed. iq_samples 23.6 uA worst,
+       5 of 20 over, listed.
+   * - 11
+     - Zone centre drifted with temperature (-4.7 mV at ff_hot) because the
+       DAC units and the reference had other geometries.
+     - serious
+     - Every current from one NMOS or one PMOS unit, DAC current as a count
+       of units over a 36-unit diode.
+     - ``trimdac`` centre_mv -0.68 / -0.84 / -0.60 mV: it tracks within
+       0.24 mV over the corners but sits 0.7 mV off, above the 0.3 mV aim,
+       listed. ``step`` and ``function`` at tt met.
+   * - 12
+     - Limit cycle at ss_cold on 10 pF through slow integration of GN.
+     - serious
+     - One unit of standing current in each comparator node, with
+       degenerated shunt diodes so the output devices copy a tenth of it.
+     - ``hold``: ripple at most 0.065 mV, but one pulse above 100 nA at
+       ss_cold on 10 pF, listed. ``hold_narrow`` not measured, listed.
+   * - 13
+     - A trim at 27 C left a quarter of the offset at the hot and cold
+       corners.
+     - serious
+     - Untrimmed offset sigma cut from 4.8 to about 1.5 mV.
+     - ``trim`` static_error 1.57 / 0.98 / 1.98 mV worst of 20, met.
+   * - 14
+     - Error moved with the level by up to 2.6 mV in one part.
+     - moderate
+     - All four quarters cascoded from one gate that follows the tail, two
+       cascodes wherever more than 3 V is crossed.
+     - ``trim`` per-level errors: still 2.3 mV from 1.5 to 4.5 V in a tt
+       part, now from the standing current in MP and MN, listed.
+   * - 15
+     - Trim step 0.43 mV at ss_cold.
+     - moderate
+     - DAC unit U/36 of a 0.5 uA unit, step near 0.9 mV at tt.
+     - ``trimdac`` 0.54 to 1.20 mV over the corners, met.
+   * - 16
+     - Slew formula without the output mirror.
+     - serious
+     - N_p = 381 and N_n = 238, damping 0.5 pF, slewing current I_T / 4.
+     - ``step`` 2.46 to 2.86 us, met.
+   * - 17
+     - PB time constant counted only the matched gates.
+     - serious
+     - No mirror node in the loop. Damping goes into KA and DX, which carry
+       their full quarter current.
+     - ``hold`` and ``step`` above. On the extracted layout ``step`` reads
+       3.05 us at ff_hot, listed.
+   * - 18
+     - The ff_hot error budget mixed corners.
+     - serious
+     - Budget restated in the architecture with the measured figures.
+     - ``trim`` static_error at ff_hot 1.98 mV, met.
+
+Review of the split-pair architecture
+-------------------------------------
+
+One reader, given only the specification and the architecture text, worked
+cases through the split-pair design by hand after its first schematic had
+been simulated. The cases and the runs that cover them follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - 19
+     - The edge equations in the text left out the two-unit sink on GP, so
+       they showed no overlap and no standing current.
+     - serious
+     - Text corrected. The cell has the sink, so the edges sit at 107 and
+       109 units at mid code.
+     - ``hold`` at every corner: ripple at most 0.065 mV on 10 pF.
+   * - 20
+     - Mismatch of the quarters and of the single-unit PU feeder moves the
+       overlap by about two units, which can close it or double the standing
+       current.
+     - serious
+     - Not fixed. Larger quarters and multi-unit feeders are the proposed
+       cure.
+     - ``trim``: iq_samples 12.4 to 23.6 uA at tt, listed.
+   * - 21
+     - Settling at ff_hot has about 7 % margin, less with a trim code far
+       from mid code.
+     - moderate
+     - Not changed.
+     - ``step`` 2.86 us at ff_hot on the schematic, 3.05 us extracted,
+       listed.
+   * - 22
+     - Mismatch of the DAC units in weak inversion spreads the step at the
+       bit-5 transition.
+     - moderate
+     - Not changed. The sign-off judges the nominal DAC.
+     - ``trimdac`` without mismatch 0.54 to 1.20 mV, met.
+   * - 23
+     - The error after a 27 C trim drifts at the corners.
+     - moderate
+     - Untrimmed offset near 1.5 mV.
+     - ``trim`` static_error at most 1.98 mV, met.
+   * - 24
+     - Minimum-width mirror diodes spread the standing current.
+     - minor
+     - Not changed.
+     - ``trim`` iq_samples above, listed.
+   * - 25
+     - Pair VDS near the top of the range depends on the PMOS against NMOS
+       spread.
+     - minor
+     - Not changed.
+     - ``trim`` per-level errors, listed under the level error.
+   * - 26
+     - The tail cascode crosses more than 3 V at ff_hot and 5.0 V.
+     - minor
+     - Not changed.
+     - ``trim`` per-level errors at ff_hot.
+   * - 27
+     - Several figures of the text did not match its formulas.
+     - minor
+     - Slew and bias figures corrected.
+     - This table and the results in the README.

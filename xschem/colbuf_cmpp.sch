@@ -7,15 +7,16 @@ E {}
 T {Column buffer pull-up comparator} -440 -720 0 0 0.6 0.6 {}
 C {iopin.sym} -400 -640 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -610 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -440 -580 0 0 {name=p3 lab=PB}
-C {ipin.sym} -440 -550 0 0 {name=p4 lab=PC}
-C {ipin.sym} -440 -520 0 0 {name=p5 lab=NB}
-C {ipin.sym} -440 -490 0 0 {name=p6 lab=NC}
+C {ipin.sym} -440 -580 0 0 {name=p3 lab=PU}
+C {ipin.sym} -440 -550 0 0 {name=p4 lab=NT}
+C {ipin.sym} -440 -520 0 0 {name=p5 lab=PC}
+C {ipin.sym} -440 -490 0 0 {name=p6 lab=ND}
 C {ipin.sym} -440 -460 0 0 {name=p7 lab=OUT}
-C {opin.sym} -400 -430 0 0 {name=p8 lab=GP}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -400 0 0 {name=xk1
-W=3
-L=3
+C {iopin.sym} -400 -430 0 0 {name=p8 lab=KA}
+C {opin.sym} -400 -400 0 0 {name=p9 lab=GP}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -400 0 0 {name=xs0
+W=8
+L=20
 nf=1
 mult=1
 model=pfet_g5v0d10v5
@@ -24,124 +25,105 @@ spiceprefix=""
 N 20 -430 20 -450 {}
 C {lab_pin.sym} 20 -450 0 1 {name=l1 lab=VDD}
 N 20 -370 20 -350 {}
-C {lab_pin.sym} 20 -350 0 1 {name=l2 lab=k1}
+C {lab_pin.sym} 20 -350 0 1 {name=l2 lab=GP}
 N -20 -400 -40 -400 {}
-C {lab_pin.sym} -40 -400 0 0 {name=l3 lab=PB}
+C {lab_pin.sym} -40 -400 0 0 {name=l3 lab=PU}
 N 20 -400 40 -400 {}
 C {lab_pin.sym} 40 -400 0 1 {name=l4 lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -300 0 0 {name=xk1c
-W=3
-L=1
+T {PMOS units 8/20} 60 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -240 0 0 {name=xs1
+W=8
+L=20
 nf=1
 mult=1
 model=pfet_g5v0d10v5
 spiceprefix=""
 }
-N 20 -330 20 -350 {}
-N 20 -270 20 -250 {}
-C {lab_pin.sym} 20 -250 0 1 {name=l5 lab=GP}
-N -20 -300 -40 -300 {}
-C {lab_pin.sym} -40 -300 0 0 {name=l6 lab=PC}
-N 20 -300 40 -300 {}
-C {lab_pin.sym} 40 -300 0 1 {name=l7 lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -400 0 0 {name=xk2
-W=3
-L=3
-nf=1
-mult=1
-model=pfet_g5v0d10v5
-spiceprefix=""
-}
-N 320 -430 320 -450 {}
-C {lab_pin.sym} 320 -450 0 1 {name=l8 lab=VDD}
-N 320 -370 320 -350 {}
-C {lab_pin.sym} 320 -350 0 1 {name=l9 lab=k1}
-N 280 -400 260 -400 {}
-C {lab_pin.sym} 260 -400 0 0 {name=l10 lab=PB}
-N 320 -400 340 -400 {}
-C {lab_pin.sym} 340 -400 0 1 {name=l11 lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -300 0 0 {name=xk2c
-W=3
-L=1
-nf=1
-mult=1
-model=pfet_g5v0d10v5
-spiceprefix=""
-}
-N 320 -330 320 -350 {}
-N 320 -270 320 -250 {}
-C {lab_pin.sym} 320 -250 0 1 {name=l12 lab=GP}
-N 280 -300 260 -300 {}
-C {lab_pin.sym} 260 -300 0 0 {name=l13 lab=PC}
-N 320 -300 340 -300 {}
-C {lab_pin.sym} 340 -300 0 1 {name=l14 lab=VDD}
-T {two copies of xb (k = 2)
-with cascodes} 440 -470 0 0 0.3 0.3 {}
-N 20 -350 320 -350 {}
-N 20 -250 320 -250 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -200 0 0 {name=xsc2
-W=25
-L=2
-nf=1
-mult=1
-model=nfet_g5v0d10v5
-spiceprefix=""
-}
-N 20 -230 20 -250 {}
-N 20 -170 20 -150 {}
-C {lab_pin.sym} 20 -150 0 1 {name=l15 lab=sm}
-N -20 -200 -40 -200 {}
-C {lab_pin.sym} -40 -200 0 0 {name=l16 lab=PC}
-N 20 -200 40 -200 {}
-C {lab_pin.sym} 40 -200 0 1 {name=l17 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -100 0 0 {name=xsc
-W=25
-L=2
-nf=1
-mult=1
-model=nfet_g5v0d10v5
-spiceprefix=""
-}
-N 20 -130 20 -150 {}
-N 20 -70 20 -50 {}
-C {lab_pin.sym} 20 -50 0 1 {name=l18 lab=ss}
-N -20 -100 -40 -100 {}
-C {lab_pin.sym} -40 -100 0 0 {name=l19 lab=NC}
-N 20 -100 40 -100 {}
-C {lab_pin.sym} 40 -100 0 1 {name=l20 lab=VSS}
-T {two cascodes, from NC and PC,
-split the drain voltage so impact
-ionization stays off the sink} 140 -220 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=xs
-W=24.5
-L=2
-nf=1
-mult=1
-model=nfet_g5v0d10v5
-spiceprefix=""
-}
-N 20 -30 20 -50 {}
-N 20 30 20 50 {}
-C {lab_pin.sym} 20 50 0 1 {name=l21 lab=VSS}
-N -20 0 -40 0 {}
-C {lab_pin.sym} -40 0 0 0 {name=l22 lab=NB}
-N 20 0 40 0 {}
-C {lab_pin.sym} 40 0 0 1 {name=l23 lab=VSS}
-T {sink a fraction below k x I(xb)
-places this edge about 1.2 mV
-from balance} 140 -20 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 0 0 0 {name=xcd
-W=19
-L=19
+N 20 -270 20 -290 {}
+C {lab_pin.sym} 20 -290 0 1 {name=l5 lab=VDD}
+N 20 -210 20 -190 {}
+C {lab_pin.sym} 20 -190 0 1 {name=l6 lab=GP}
+N -20 -240 -40 -240 {}
+C {lab_pin.sym} -40 -240 0 0 {name=l7 lab=PU}
+N 20 -240 40 -240 {}
+C {lab_pin.sym} 40 -240 0 1 {name=l8 lab=VDD}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -80 0 0 {name=xcd
+W=15.8
+L=15.8
 MF=1
 model=cap_mim_m3_1
 spiceprefix=""
 }
-N 700 -30 700 -50 {}
-C {lab_pin.sym} 700 -50 0 1 {name=l24 lab=ss}
-N 700 30 700 50 {}
-C {lab_pin.sym} 700 50 0 1 {name=l25 lab=OUT}
-N 20 -50 700 -50 {}
-T {0.75 pF damping from OUT into
-the sink cascode source ss,
-which does not swing} 820 -20 0 0 0.3 0.3 {}
+N 0 -110 0 -130 {}
+C {lab_pin.sym} 0 -130 0 1 {name=l9 lab=KA}
+N 0 -50 0 -30 {}
+C {lab_pin.sym} 0 -30 0 1 {name=l10 lab=OUT}
+T {0.5 pF damping from OUT
+into a node that does not swing} 60 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 80 0 0 {name=xgu
+W=0.75
+L=1
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=""
+}
+N 20 50 20 30 {}
+C {lab_pin.sym} 20 30 0 1 {name=l11 lab=GP}
+N 20 110 20 130 {}
+C {lab_pin.sym} 20 130 0 1 {name=l12 lab=gpu}
+N -20 80 -40 80 {}
+C {lab_pin.sym} -40 80 0 0 {name=l13 lab=PC}
+N 20 80 40 80 {}
+C {lab_pin.sym} 40 80 0 1 {name=l14 lab=VSS}
+T {two DAC units hold
+about one unit of
+standing current in MPD} 60 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 240 0 0 {name=xgc
+W=0.75
+L=1
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=""
+}
+N 20 210 20 190 {}
+C {lab_pin.sym} 20 190 0 1 {name=l15 lab=gpu}
+N 20 270 20 290 {}
+C {lab_pin.sym} 20 290 0 1 {name=l16 lab=gps}
+N -20 240 -40 240 {}
+C {lab_pin.sym} -40 240 0 0 {name=l17 lab=NT}
+N 20 240 40 240 {}
+C {lab_pin.sym} 40 240 0 1 {name=l18 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 400 0 0 {name=xg0
+W=6
+L=12
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=""
+}
+N 20 370 20 350 {}
+C {lab_pin.sym} 20 350 0 1 {name=l19 lab=gps}
+N 20 430 20 450 {}
+C {lab_pin.sym} 20 450 0 1 {name=l20 lab=VSS}
+N -20 400 -40 400 {}
+C {lab_pin.sym} -40 400 0 0 {name=l21 lab=ND}
+N 20 400 40 400 {}
+C {lab_pin.sym} 40 400 0 1 {name=l22 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 -400 0 0 {name=xg1
+W=6
+L=12
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=""
+}
+N 320 -430 320 -450 {}
+C {lab_pin.sym} 320 -450 0 1 {name=l23 lab=gps}
+N 320 -370 320 -350 {}
+C {lab_pin.sym} 320 -350 0 1 {name=l24 lab=VSS}
+N 280 -400 260 -400 {}
+C {lab_pin.sym} 260 -400 0 0 {name=l25 lab=ND}
+N 320 -400 340 -400 {}
+C {lab_pin.sym} 340 -400 0 1 {name=l26 lab=VSS}

@@ -7,33 +7,39 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -80 -60 80 -60 {}
-L 4 80 -60 80 60 {}
-L 4 80 60 -80 60 {}
-L 4 -80 60 -80 -60 {}
-B 5 -2.5 -82.5 2.5 -77.5 {name=VDD dir=inout}
-B 5 -2.5 77.5 2.5 82.5 {name=VSS dir=inout}
-B 5 -102.5 -42.5 -97.5 -37.5 {name=INP dir=in}
-B 5 -102.5 -22.5 -97.5 -17.5 {name=INN dir=in}
-B 5 -102.5 -2.5 -97.5 2.5 {name=NB dir=in}
-B 5 -102.5 17.5 -97.5 22.5 {name=NC dir=in}
-B 5 -102.5 37.5 -97.5 42.5 {name=PC dir=in}
-B 5 97.5 -2.5 102.5 2.5 {name=PB dir=out}
-L 4 -100 -40 -80 -40 {}
-T {INP} -75 -46 0 0 0.2 0.2 {}
-L 4 -100 -20 -80 -20 {}
-T {INN} -75 -26 0 0 0.2 0.2 {}
-L 4 -100 0 -80 0 {}
-T {NB} -75 -6 0 0 0.2 0.2 {}
-L 4 -100 20 -80 20 {}
-T {NC} -75 14 0 0 0.2 0.2 {}
-L 4 -100 40 -80 40 {}
-T {PC} -75 34 0 0 0.2 0.2 {}
-L 4 100 0 80 0 {}
-T {PB} 75 -6 0 1 0.2 0.2 {}
-L 4 0 -80 0 -60 {}
-T {VDD} -12 -56 0 0 0.2 0.2 {}
-L 4 0 80 0 60 {}
-T {VSS} -12 44 0 0 0.2 0.2 {}
-T {@symname} -80 85 0 0 0.3 0.3 {}
-T {@name} -80 -105 0 0 0.3 0.3 {}
+L 4 -80 -70 80 -70 {}
+L 4 80 -70 80 70 {}
+L 4 80 70 -80 70 {}
+L 4 -80 70 -80 -70 {}
+B 5 -2.5 -92.5 2.5 -87.5 {name=VDD dir=inout}
+B 5 -2.5 87.5 2.5 92.5 {name=VSS dir=inout}
+B 5 -102.5 -52.5 -97.5 -47.5 {name=INP dir=in}
+B 5 -102.5 -32.5 -97.5 -27.5 {name=INN dir=in}
+B 5 -102.5 -12.5 -97.5 -7.5 {name=NB dir=in}
+B 5 -102.5 7.5 -97.5 12.5 {name=NT dir=in}
+B 5 -102.5 27.5 -97.5 32.5 {name=PW dir=in}
+B 5 97.5 -52.5 102.5 -47.5 {name=KA dir=out}
+B 5 97.5 -32.5 102.5 -27.5 {name=DA dir=out}
+B 5 97.5 -12.5 102.5 -7.5 {name=DX dir=out}
+L 4 -100 -50 -80 -50 {}
+T {INP} -75 -56 0 0 0.2 0.2 {}
+L 4 -100 -30 -80 -30 {}
+T {INN} -75 -36 0 0 0.2 0.2 {}
+L 4 -100 -10 -80 -10 {}
+T {NB} -75 -16 0 0 0.2 0.2 {}
+L 4 -100 10 -80 10 {}
+T {NT} -75 4 0 0 0.2 0.2 {}
+L 4 -100 30 -80 30 {}
+T {PW} -75 24 0 0 0.2 0.2 {}
+L 4 100 -50 80 -50 {}
+T {KA} 75 -56 0 1 0.2 0.2 {}
+L 4 100 -30 80 -30 {}
+T {DA} 75 -36 0 1 0.2 0.2 {}
+L 4 100 -10 80 -10 {}
+T {DX} 75 -16 0 1 0.2 0.2 {}
+L 4 0 -90 0 -70 {}
+T {VDD} -12 -66 0 0 0.2 0.2 {}
+L 4 0 90 0 70 {}
+T {VSS} -12 54 0 0 0.2 0.2 {}
+T {@symname} -80 95 0 0 0.3 0.3 {}
+T {@name} -80 -115 0 0 0.3 0.3 {}

@@ -1,0 +1,147 @@
+Architecture
+============
+
+The buffer compares IN with OUT in an NMOS pair split into four equal
+quarters. Two quarters on IN (M1a, M1b) and two on OUT (M2a, M2b) share one
+tail. Each comparator takes the drain current of one IN quarter and holds it
+against a fixed current built from unit devices. No current mirror carries the
+signal, so no matched device sits on a node of the loop, and the matching of
+the comparators no longer trades against the speed of a mirror node.
+
+Signal path
+-----------
+
+.. code-block:: text
+
+   IBIAS -> [colbuf_bias] NT PC PU PW ND -------------------------------+
+                                                                        |
+   IN  --> M1a --cascodes--> GP <-- 2U (PMOS units) + I_D copy          |
+       \-> M1b --cascodes--> DX <-- 4U (PMOS units) + I_D copy          |
+   OUT --> M2a, M2b --cascodes--> VDD                                   |
+                                                                        |
+   GP: MPD (and its shunt) --> MP ---+                                  |
+   DX --fold cascode--> GN: 2U sink, MND (and its shunt) --> MN ---+--> OUT
+   TRIM[5:0] -> [colbuf_trimdac] I_D = (5 + code) Iu into GP and DX
+
+``colbuf_cmpp`` is the node GP. The PMOS sources push 2U plus the DAC current
+I_D into GP, two DAC units pull 2 Iu out, and M1a pulls its quarter out. When IN rises above OUT by more
+than the upper edge, M1a wins, the excess flows through MPD, and MP sources
+N_p times that excess. ``colbuf_cmpn`` folds: DX receives 4U plus I_D, M1b
+takes its quarter, and the rest flows through a PMOS cascode into GN. When OUT
+rises above IN by more than the lower edge, that fold current exceeds the 2U
+sink, the excess flows through MND, and MN sinks N_n times it.
+
+With U = 0.5 uA and the DAC unit Iu = U/36 (13.9 nA), one quarter carries
+3U = 108 Iu at balance, and the two edges are at
+
+.. code-block:: text
+
+   upper edge:  I(M1a) = 2U + I_D - 2 Iu   = 72 + 5 + code - 2    (107 at mid code)
+   lower edge:  I(M1b) = 4U + I_D - 2U     = 144 + 5 + code - 72  (109 at mid code)
+
+At mid code both edges sit one unit inside the balance current, so the zone
+overlaps by one unit on each side and each comparator node carries a standing
+current of about Iu. Every term is a count of one unit geometry: NMOS units
+of W/L 6/12 for the tail, the sinks, the reference and the DAC, and PMOS units
+of W/L 8/20 for every source, each mirrored from a diode of the same unit. The
+zone centre at mid code is therefore a ratio of counts and does not move with
+temperature. ``trimdac`` prints it as ``centre_mv``.
+
+One code moves both edges together by 2 Iu / gm1, where gm1 is the
+transconductance of one quarter (about 20 /V times 1.5 uA at tt). One PMOS
+unit feeds U into a 36-unit NMOS diode, so the step is near 0.87 mV at tt and
+scales with 1/gm1 to the corners. The diode and the 80 DAC gates on its line
+hold about 17 pF, which 0.5 uA charges in some 20 us. A 3.2 pF MIM capacitor
+from VDD lifts the line during the supply ramp, so the DAC current is there
+when the first level arrives. The same capacitor couples about a sixth of any
+supply ripple into the DAC line.
+
+Cascodes
+--------
+
+Three effects of the thick-oxide devices set the cascode scheme.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Effect
+     - Figure (hand-run ngspice, tt, 27 C)
+     - Measure taken
+   * - Channel-length modulation of the pair
+     - 0.7 to 1 % of drain current per volt of VDS (W/L 80/4 and 80/8 alike)
+     - Every quarter is cascoded from one gate, so all four run at one VDS
+   * - Impact ionization in an NMOS cascode at 1.5 uA
+     - 0.9 nA at 3.0 V, 5.6 nA at 3.4 V, 22 nA at 3.9 V, 66 nA at 4.4 V
+     - Two cascodes in series everywhere a unit current crosses more than 3 V
+   * - Headroom at IN = VDD - 0.5 V, ss_cold
+     - pair source at VDD - 2.05 V
+     - Cascode gates follow the tail instead of a fixed bias
+
+The lower cascode gate ``cg`` is a PMOS follower (W/L 0.42/5, 0.5 uA) of the
+tail node, about 1.6 V above it. The pair keeps 0.15 to 0.75 V of VDS over the
+input range, equal in all four quarters. The upper cascode gate ``cg2`` is a
+second follower (W/L 0.42/20) about 2 V above ``cg``. Near the top of the input
+range its current source runs out of headroom and ``cg2`` stops near VDD,
+which is where the drops are small anyway. Each cascode then sees less than
+3 V at every level and corner. The feeders of the PMOS reference lines and
+each DAC bit carry an upper cascode gated by PC for the same reason. The tail
+cascode gate NT comes from a diode that puts the tail units near 0.3 V of VDS.
+Other NMOS cascodes use NT with a width of 3 um per unit, the same density as
+the tail cascode, so every NMOS unit runs at the tail's VDS.
+
+Damping and standing current
+----------------------------
+
+The loop is the comparator transconductance gm1 / 2 into the output
+integrator. A 0.5 pF MIM capacitor goes from OUT into KA, the node between
+the two cascodes of M1a, and another into DX. Both nodes carry their full
+quarter current at all times and do not swing. With the mirror ratios
+N_p = 381 (MP 80/0.5 against MPD 0.42/1) and N_n = 238 (MN 25/0.5 against
+MND 0.42/2), the loop and the slew rate are
+
+.. code-block:: text
+
+   omega_u = (gm1 / 2) / (C_d + C_L / N)
+   SR      = (I_T / 4) / (C_d + C_L / N)
+
+With I_T / 4 = 1.5 uA and C_d = 0.5 pF, the line slews at about 1.8 V/us
+rising and 1.5 V/us falling, once the 0.1 uA that each saturated shunt keeps
+is taken off the slewing current.
+
+At the zone edge the first circuit's comparator nodes integrated slowly,
+because MPD and MND carried almost no current. Here the one-unit overlap keeps
+about Iu flowing in each node. A shunt diode ten times wider than MPD (and
+MND), degenerated by a W/L 0.42/20 device gated by PC (and NT), takes most of
+that standing current, so MP and MN copy only about a tenth of it. The shunt
+saturates near 100 nA and gives back almost all of the slewing current.
+
+Budgets
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quiescent current, tt, 5.0 V
+     - Budget
+   * - IBIAS (bench current)
+     - 1.0 uA
+   * - tail
+     - 6.0 uA
+   * - fold into the GN sink
+     - 1.0 uA
+   * - DAC current (diode and two copies, the copies are part of the tail path)
+     - 0.5 uA
+   * - bias lines PW, NT, PC, PU, the DAC diode and the two followers
+     - 3.5 uA
+   * - standing current in MP and MN, nominal
+     - about 1 uA
+   * - total (specification 16 uA, stretch 10 uA)
+     - about 14 uA
+
+The matching figures are given by the ``trim`` run with its 20 samples a
+corner. Every random term is a current-ratio error of a unit array or the
+threshold of one pair quarter. The single-unit feeder of the PU line sets the
+PMOS source currents of the whole part and adds to the untrimmed offset. Its
+error moves the two edges by different amounts (72 and 144 units of current),
+so it also changes the overlap, and with it the standing current and the
+idle current of the part.

@@ -5,24 +5,24 @@ LCD panel. It is built from SKY130 g5v0d10v5 devices and runs from 4.5 to
 5.5 V over -40 to 105 C. It buffers gamma taps from 1.5 V to VDD-0.5 V onto a
 column line of about 2 kOhm and 100 pF.
 
-An NMOS pair compares IN with OUT. Two ratioed current comparators copy the
-pair's load current and switch a PMOS and an NMOS common-source output
-device. Inside a dead zone of about +-1.2 mV (tt, 27 C) both output devices are
-off, so the idle current is that of the input stage, the comparators and the
-bias. A 6-bit current DAC in the pair's load moves the dead zone to cancel the
-offset, and a production tester picks its code.
+An NMOS pair split into four quarters compares IN with OUT. Each of two
+current comparators holds the drain current of one IN quarter against a fixed
+current built from unit devices, and switches a PMOS or an NMOS
+common-source output device through a diode mirror. Near balance both
+comparator nodes keep a standing current of about one DAC unit, so the output
+holds without a limit cycle, and a degenerated shunt beside each mirror diode
+keeps the output devices from copying most of it. A 6-bit current DAC moves
+both edges together to cancel the offset, and a production tester picks its
+code. The design is described in `doc/architecture.rst`.
 
 ```
- IBIAS = NB --> [colbuf_bias] --NC, PC---------------------------+
-                                                                  |
- IN --------> [colbuf_input]  pair IN / OUT, loads MA, MB --> PB  |
-                                                                  |
- TRIM[5:0] -> [colbuf_trimdac]  code x Iu sunk from PB            |
-                                                                  |
-              [colbuf_cmpp]  2 x MB copy against a weaker sink --> GP
-              [colbuf_cmpn]  2 x MB copy against a stronger sink -> GN
-                 |  0.75 pF from OUT into a quiet cascode source  |
-              [colbuf_output]  MPD:MP on GP, MND:MN on GN ---> OUT --> column line
+ IBIAS --> [colbuf_bias] NT PC PU PW ND ------------------------------+
+ IN  --> [colbuf_input] M1a --cascodes--> GP    M1b --cascodes--> DX    |
+ OUT --> [colbuf_input] M2a, M2b --cascodes--> VDD                      |
+ [colbuf_cmpp] 2U into GP, damping 0.5 pF from OUT into KA             |
+ [colbuf_cmpn] 4U into DX, fold into GN, 2U sink, damping into DX      |
+ TRIM[5:0] --> [colbuf_trimdac] (5 + code) Iu into GP and into DX       |
+ [colbuf_output] MPD:MP on GP, MND:MN on GN ---> OUT --> column line ---+
 ```
 
 ## Pins
@@ -40,39 +40,46 @@ The subcircuit is `colbuf VDD VSS IBIAS IN OUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRI
 ## Results
 
 Figures from `signoff run signoff/colbuf.toml` on the schematic netlist (the
-xschem leaf cells with estimated wire loads), with the bench and corner of
-each run. The buffer is not drawn yet, so no figure comes from an extracted
-layout. Mismatch figures come from 20 fixed-seed samples per corner.
+xschem leaf cells, with no wire estimates), with the bench and corner of each
+run. Mismatch figures come from 20 fixed-seed samples per corner. The drawn
+cell is judged by `signoff/colbuf_core.toml`, which runs DRC, LVS and the
+`step` bench on the extracted layout.
 
-| Row | Limit | tt | ss_cold (4.5 V, -40 C) | ff_hot (5.5 V, 105 C) | Bench |
+| Row | Limit | tt | ss_cold (4.5 V, -40 C) | ff_hot (5.5 V, 105 C) | Bench, view |
 |---|---|---|---|---|---|
-| Quiescent current | at most 16 uA (stretch 10) | 8.44 uA | | | `iq` |
-| Quiescent current, every trimmed sample | at most 16 uA | 37.4 uA worst, 6 of 20 over | | | `trim` |
-| Settling, rising, far end, 5 mV | at most 3 us | 2.00 us | 1.76 us | 4.43 us | `step` |
-| Settling, falling | at most 3 us | 1.93 us | 1.86 us | 5.19 us | `step` |
-| Static error after trim, worst of 20 | at most 4 mV | 3.56 mV | 5.06 mV | 6.27 mV | `trim` |
-| Untrimmed offset sigma | stretch, at most 3 mV | 4.77 mV | 4.72 mV | 4.86 mV | `trim` |
-| Hold ripple, 10 pF | at most 2 mV | 0.53 mV | 6.03 mV | 0.37 mV | `hold` |
-| Hold ripple, column line | at most 2 mV | 0.33 mV | 0.02 mV | 0.12 mV | `hold` |
-| Current pulses above 1 uA, both loads | none | 0 | 0 | 0 | `hold` |
-| Hold ripple, zone closed edge to edge, worse load | at most 2 mV | 0.0005 mV | 0.0027 mV | 0.0009 mV | `hold_narrow` |
-| Current pulses, zone closed edge to edge | none | 0 | 0 | 0 | `hold_narrow` |
-| Trim step, smallest | at least 0.5 mV | 0.641 mV | 0.427 mV | 0.892 mV | `trimdac` |
-| Trim step, largest | at most 1.5 mV | 0.736 mV | 0.512 mV | 1.245 mV | `trimdac` |
-| Trim half-range, smaller | stretch, at least 12 mV | 21.9 mV | 15.0 mV | 30.8 mV | `trimdac` |
-| Gray-level misses after a supply ramp | none | 0 | 0 | 1 | `function` |
+| Quiescent current | at most 16 uA (stretch 10) | 15.2 uA | | | `iq`, schematic |
+| Quiescent current, every trimmed sample | at most 16 uA | 23.6 uA worst, 5 of 20 over | | | `trim`, schematic |
+| Settling, rising, far end, 5 mV | at most 3 us | 2.65 us | 2.46 us | 2.86 us | `step`, schematic |
+| Settling, falling | at most 3 us | 2.64 us | 2.68 us | 2.84 us | `step`, schematic |
+| Settling, worse of both, drawn cell | at most 3 us | 2.88 us | 2.98 us | 3.05 us | `step`, extracted |
+| Static error after trim, worst of 20 | at most 4 mV | 1.57 mV | 0.98 mV | 1.98 mV | `trim`, schematic |
+| Untrimmed offset sigma | stretch, at most 3 mV | 1.52 mV | 1.47 mV | 1.58 mV | `trim`, schematic |
+| Hold ripple, 10 pF | at most 2 mV | 0.019 mV | 0.020 mV | 0.065 mV | `hold`, schematic |
+| Hold ripple, column line | at most 2 mV | 0.13 mV | 0.08 mV | 0.22 mV | `hold`, schematic |
+| Current pulses above 100 nA, 10 pF | none | 0 | 1 | 0 | `hold`, schematic |
+| Current pulses above 100 nA, column line | none | 0 | 0 | 0 | `hold`, schematic |
+| Hold with the zone closed edge to edge | at most 2 mV, no pulse | not measured | | | `hold_narrow` |
+| Trim step, smallest | at least 0.5 mV | 0.729 mV | 0.542 mV | 0.960 mV | `trimdac`, schematic |
+| Trim step, largest | at most 1.5 mV | 0.965 mV | 0.760 mV | 1.200 mV | `trimdac`, schematic |
+| Trim half-range, smaller | stretch, at least 12 mV | 27.8 mV | 21.8 mV | 34.6 mV | `trimdac`, schematic |
+| Zone centre at mid code | (design aim 0.3 mV) | -0.68 mV | -0.84 mV | -0.60 mV | `trimdac`, schematic |
+| Gray-level misses after a supply ramp | none | 0 | 2 | 1 | `function`, schematic |
 | Model settling against transistors | at most 10 % | not built | | | `model` |
 
-Rows that are not met yet are listed, with their reasons, in
-`signoff/pending`, which CI prints at the end of every run.
+The drawn cell has zero DRC errors (KLayout deck and Magic) and an LVS match
+(`signoff run signoff/colbuf_core.toml`). Rows that are not met yet are
+listed, with their reasons, in `signoff/pending`, which CI prints at the end of
+every run.
 
 ## Using the IP
 
 Take the 1 uA bias from a current source that can rise to about 1 V. Drive
 the TRIM pins from static levels and write the code that the production
-tester picks. The buffer needs no compensation network. With 10 pF lumped or
-the full line it holds without output current pulses at all three corners,
-though on 10 pF at ss_cold OUT still drifts by 6 mV inside its window.
+tester picks. The buffer needs no compensation network. It holds 10 pF lumped
+or the full line to a fraction of a millivolt. Allow about 25 us after the
+supply ramp before the first level counts, because the DAC bias line settles
+then, and keep supply ripple low, because a sixth of it couples into that
+line.
 
 ### Production trim
 
@@ -101,7 +108,10 @@ specification. Only a run whose last line is `SIGNOFF PASS` is signed off;
 
 | Command | What it does |
 |---|---|
-| `make signoff` | netlists the xschem cells and runs the sign-off of the buffer (about 7 minutes on 8 cores) |
+| `make signoff` | netlists the xschem cells, draws the layout and runs both sign-off configurations (about 12 minutes on 8 cores) |
+| `make layout` | draws the buffer in Magic from the netlist into `build/layout/colbuf.gds` |
+| `make layout-png` | writes the picture `doc/layout.png` |
+| `make crossings` | runs the short benches once at the corner crossings, outside CI; results in `doc/crossings.rst` |
 | `make test` | runs the pytest cases of the tester and of the trim bench's measurements |
 | `make check` | both, as CI does |
 | `.ci/run` | installs what CI needs, runs `make check` with an empty HOME and prints `signoff/pending` |
@@ -114,9 +124,13 @@ CI wall time on 8 cores was 6 minutes 43 seconds for the whole of `.ci/run` on a
 |---|---|
 | `xschem/` | leaf cells `colbuf_bias`, `colbuf_input`, `colbuf_trimdac`, `colbuf_cmpp`, `colbuf_cmpn`, `colbuf_output` |
 | `spice/colbuf.spice` | top level |
+| `layout/` | Magic script of the whole buffer and the picture script |
+| `crossings/` | configuration of the crossing runs |
 | `bench/` | ngspice benches `iq`, `step`, `hold`, `hold_narrow`, `trimdac`, `function` and the `trim` command |
 | `tester/` | production trim tester |
 | `tests/` | pytest cases, with their inputs in `tests/cases/` |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
+| `doc/architecture.rst` | the comparator path, its cascodes, damping and budgets |
 | `doc/design_review.rst` | review faults and the runs that cover them |
+| `doc/crossings.rst` | the crossing runs and their figures |
 | `doc/design_notes.rst` | design failures met so far, with cause and fix |
