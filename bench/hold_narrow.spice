@@ -67,8 +67,10 @@ set num_threads=1
 let zone_open = 1e30
 let offset = 0
 let shift = 0
-let base_source = 0
-let base_sink = 0
+let base_source0 = 0
+let base_source1 = 0
+let base_sink0 = 0
+let base_sink1 = 0
 let zone_trial = 1e30
 let zone_narrow = 1e30
 let edge_source = 1e30
