@@ -111,6 +111,9 @@ let zone_trial = edge_source - edge_sink
 * Close the zone edge to edge
 * This is the narrowest zone of the matching budget (about 4 sigma), where
 * the two edges meet.
+let zone_open_mv = 1e3*zone_open
+let zone_trial_mv = 1e3*zone_trial
+echo zone before and after the trial shift: $&zone_open_mv mV and $&zone_trial_mv mV
 if (zone_open > 1e29) or (zone_trial > 1e29) or (zone_open - zone_trial < 0.1m)
   echo Error: the zone could not be measured or does not respond to the sink shift
   quit 1
