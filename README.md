@@ -116,7 +116,7 @@ specification. Only a run whose last line is `SIGNOFF PASS` is signed off;
 | `make check` | both, as CI does |
 | `.ci/run` | installs what CI needs, runs `make check` with an empty HOME and prints `signoff/pending` |
 
-CI wall time on 8 cores was 12 minutes 22 seconds for the whole of `.ci/run` on a clean clone.
+CI wall time on 8 cores was 10 minutes 55 seconds for the whole of `.ci/run` on a clean clone.
 
 ## Files
 
