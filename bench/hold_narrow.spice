@@ -89,9 +89,8 @@ let base_source1 = @m.xprobe.xcmpp.xs1.msky130_fd_pr__pfet_g5v0d10v5[delvto]
 let base_sink0 = @m.xprobe.xcmpn.xk0.msky130_fd_pr__nfet_g5v0d10v5[delvto]
 let base_sink1 = @m.xprobe.xcmpn.xk1.msky130_fd_pr__nfet_g5v0d10v5[delvto]
 
-* Shift both edges by a trial threshold step
-* A higher threshold shift weakens both the PMOS sources and the NMOS sinks,
-* which moves both edges inwards.
+* Shift the four edge devices by a trial threshold step
+* The search below takes the zone's response to this step, whatever its sign.
 let shift = base_source0 + 1m
 alter @m.xprobe.xcmpp.xs0.msky130_fd_pr__pfet_g5v0d10v5[delvto] = $&shift
 let shift = base_source1 + 1m

@@ -76,10 +76,10 @@ every run.
 Take the 1 uA bias from a current source that can rise to about 1 V. Drive
 the TRIM pins from static levels and write the code that the production
 tester picks. The buffer needs no compensation network. It holds 10 pF lumped
-or the full line to a fraction of a millivolt. Allow about 25 us after the
-supply ramp before the first level counts, because the DAC bias line settles
-then, and keep supply ripple low, because a sixth of it couples into that
-line.
+or the full line to a fraction of a millivolt. The `function` bench's first
+level, 4 us after a 20 us supply ramp, is met at tt and missed at ss_cold and
+ff_hot. Keep supply ripple low, because about a sixth of it couples into the
+DAC bias line.
 
 ### Production trim
 
