@@ -51,6 +51,11 @@ c10 far 0 5p
 .control
 * Run the transient
 set num_threads=1
+
+* Integrate with gear, because trapezoidal steps leave the current of a
+* settled load capacitor ringing at +-100 nA from step to step, which the
+* pulse count would take for a limit cycle.
+option method=gear
 save v(out_lumped) v(out_line) i(vprobe_lumped) i(vprobe_line)
 tran 5n 61u 0 5n
 

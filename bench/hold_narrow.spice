@@ -62,86 +62,66 @@ c10 far 0 5p
 * Run the transient
 set num_threads=1
 
+* Integrate with gear, because trapezoidal steps leave the current of a
+* settled load capacitor ringing at +-100 nA from step to step, which the
+* pulse count would take for a limit cycle.
+option method=gear
+
 * Find the zone edges of the probe buffer
 * The edges are the input offsets where the output sources and sinks 1 uA.
 let zone_open = 1e30
-let offset = 0
-let shift = 0
-let base_source0 = 0
-let base_source1 = 0
-let base_sink0 = 0
-let base_sink1 = 0
-let zone_trial = 1e30
 let zone_narrow = 1e30
 let edge_source = 1e30
 let edge_sink = 1e30
+let area_source = 0
+let area_sink = 0
+let shift_source = 0
+let shift_sink = 0
+let shift = 0
 dc vdiff -6m 6m 0.1m
 let input_offset = v(src_probe) - v(level_probe)
 meas dc edge_source find input_offset when i(vforce)=1u cross=1 > /dev/null
 meas dc edge_sink find input_offset when i(vforce)=-1u cross=1 > /dev/null
 let zone_open = edge_source - edge_sink
 
-* Keep the corner's own threshold shift of the edge devices
-* The upper edge is set by the two PMOS sources into GP, the lower one by the
-* two NMOS sinks under GN.
-let base_source0 = @m.xprobe.xcmpp.xs0.msky130_fd_pr__pfet_g5v0d10v5[delvto]
-let base_source1 = @m.xprobe.xcmpp.xs1.msky130_fd_pr__pfet_g5v0d10v5[delvto]
-let base_sink0 = @m.xprobe.xcmpn.xk0.msky130_fd_pr__nfet_g5v0d10v5[delvto]
-let base_sink1 = @m.xprobe.xcmpn.xk1.msky130_fd_pr__nfet_g5v0d10v5[delvto]
+* Size the 4 sigma threshold shift of the edge devices
+* The kit's mismatch coefficients are 12 mV um (PMOS) and 8.2 mV um (NMOS)
+* over the root of the gate area. The upper edge is set by the two PMOS
+* sources into GP, the lower one by the two NMOS sinks under GN.
+let area_source = 1e12*@m.xprobe.xcmpp.xs0.msky130_fd_pr__pfet_g5v0d10v5[w]*@m.xprobe.xcmpp.xs0.msky130_fd_pr__pfet_g5v0d10v5[l]
+let area_sink = 1e12*@m.xprobe.xcmpn.xk0.msky130_fd_pr__nfet_g5v0d10v5[w]*@m.xprobe.xcmpn.xk0.msky130_fd_pr__nfet_g5v0d10v5[l]
+let shift_source = 4*12m/sqrt(area_source)
+let shift_sink = 4*8.2m/sqrt(area_sink)
 
-* Shift the four edge devices by a trial threshold step
-* The search below takes the zone's response to this step, whatever its sign.
-let shift = base_source0 + 1m
+* Weaken the sources and the sinks of all three buffers
+* Less current in either narrows the zone, and the corner's own threshold
+* shift of each device is kept.
+let shift = @m.xprobe.xcmpp.xs0.msky130_fd_pr__pfet_g5v0d10v5[delvto] - shift_source
 alter @m.xprobe.xcmpp.xs0.msky130_fd_pr__pfet_g5v0d10v5[delvto] = $&shift
-let shift = base_source1 + 1m
+let shift = @m.xprobe.xcmpp.xs1.msky130_fd_pr__pfet_g5v0d10v5[delvto] - shift_source
 alter @m.xprobe.xcmpp.xs1.msky130_fd_pr__pfet_g5v0d10v5[delvto] = $&shift
-let shift = base_sink0 + 1m
+let shift = @m.xprobe.xcmpn.xk0.msky130_fd_pr__nfet_g5v0d10v5[delvto] + shift_sink
 alter @m.xprobe.xcmpn.xk0.msky130_fd_pr__nfet_g5v0d10v5[delvto] = $&shift
-let shift = base_sink1 + 1m
+let shift = @m.xprobe.xcmpn.xk1.msky130_fd_pr__nfet_g5v0d10v5[delvto] + shift_sink
 alter @m.xprobe.xcmpn.xk1.msky130_fd_pr__nfet_g5v0d10v5[delvto] = $&shift
-let edge_source = 1e30
-let edge_sink = 1e30
-dc vdiff -6m 6m 0.1m
-let input_offset = v(src_probe) - v(level_probe)
-meas dc edge_source find input_offset when i(vforce)=1u cross=1 > /dev/null
-meas dc edge_sink find input_offset when i(vforce)=-1u cross=1 > /dev/null
-let zone_trial = edge_source - edge_sink
-
-* Close the zone edge to edge
-* This is the narrowest zone of the matching budget (about 4 sigma), where
-* the two edges meet.
-let zone_open_mv = 1e3*zone_open
-let zone_trial_mv = 1e3*zone_trial
-echo zone before and after the trial shift: $&zone_open_mv mV and $&zone_trial_mv mV
-if (zone_open > 1e29) or (zone_trial > 1e29) or (zone_open - zone_trial < 0.1m)
-  echo Error: the zone could not be measured or does not respond to the sink shift
-  quit 1
-end
-let offset = 1m*zone_open/(zone_open - zone_trial)
-let shift = base_source0 + offset
-alter @m.xprobe.xcmpp.xs0.msky130_fd_pr__pfet_g5v0d10v5[delvto] = $&shift
-let shift = base_source1 + offset
-alter @m.xprobe.xcmpp.xs1.msky130_fd_pr__pfet_g5v0d10v5[delvto] = $&shift
-let shift = base_sink0 + offset
-alter @m.xprobe.xcmpn.xk0.msky130_fd_pr__nfet_g5v0d10v5[delvto] = $&shift
-let shift = base_sink1 + offset
-alter @m.xprobe.xcmpn.xk1.msky130_fd_pr__nfet_g5v0d10v5[delvto] = $&shift
-let shift = base_source0 + offset
+let shift = @m.xlumped.xcmpp.xs0.msky130_fd_pr__pfet_g5v0d10v5[delvto] - shift_source
 alter @m.xlumped.xcmpp.xs0.msky130_fd_pr__pfet_g5v0d10v5[delvto] = $&shift
-let shift = base_source1 + offset
+let shift = @m.xlumped.xcmpp.xs1.msky130_fd_pr__pfet_g5v0d10v5[delvto] - shift_source
 alter @m.xlumped.xcmpp.xs1.msky130_fd_pr__pfet_g5v0d10v5[delvto] = $&shift
-let shift = base_sink0 + offset
+let shift = @m.xlumped.xcmpn.xk0.msky130_fd_pr__nfet_g5v0d10v5[delvto] + shift_sink
 alter @m.xlumped.xcmpn.xk0.msky130_fd_pr__nfet_g5v0d10v5[delvto] = $&shift
-let shift = base_sink1 + offset
+let shift = @m.xlumped.xcmpn.xk1.msky130_fd_pr__nfet_g5v0d10v5[delvto] + shift_sink
 alter @m.xlumped.xcmpn.xk1.msky130_fd_pr__nfet_g5v0d10v5[delvto] = $&shift
-let shift = base_source0 + offset
+let shift = @m.xline.xcmpp.xs0.msky130_fd_pr__pfet_g5v0d10v5[delvto] - shift_source
 alter @m.xline.xcmpp.xs0.msky130_fd_pr__pfet_g5v0d10v5[delvto] = $&shift
-let shift = base_source1 + offset
+let shift = @m.xline.xcmpp.xs1.msky130_fd_pr__pfet_g5v0d10v5[delvto] - shift_source
 alter @m.xline.xcmpp.xs1.msky130_fd_pr__pfet_g5v0d10v5[delvto] = $&shift
-let shift = base_sink0 + offset
+let shift = @m.xline.xcmpn.xk0.msky130_fd_pr__nfet_g5v0d10v5[delvto] + shift_sink
 alter @m.xline.xcmpn.xk0.msky130_fd_pr__nfet_g5v0d10v5[delvto] = $&shift
-let shift = base_sink1 + offset
+let shift = @m.xline.xcmpn.xk1.msky130_fd_pr__nfet_g5v0d10v5[delvto] + shift_sink
 alter @m.xline.xcmpn.xk1.msky130_fd_pr__nfet_g5v0d10v5[delvto] = $&shift
+
+* Measure the narrowed zone
 let edge_source = 1e30
 let edge_sink = 1e30
 dc vdiff -6m 6m 0.1m
@@ -149,14 +129,19 @@ let input_offset = v(src_probe) - v(level_probe)
 meas dc edge_source find input_offset when i(vforce)=1u cross=1 > /dev/null
 meas dc edge_sink find input_offset when i(vforce)=-1u cross=1 > /dev/null
 let zone_narrow = edge_source - edge_sink
-if zone_narrow > 1e29
-  echo Error: the narrowed zone was not measured
+if (zone_open > 1e29) or (zone_narrow > 1e29)
+  echo Error: the zone was not measured
+  quit 1
+end
+if zone_narrow >= zone_open
+  echo Error: the threshold shift did not narrow the zone
   quit 1
 end
 let zone_open_mv = 1e3*zone_open
 let zone_narrow_mv = 1e3*zone_narrow
-let sink_shift_mv = 1e3*offset
-print zone_open_mv zone_narrow_mv sink_shift_mv
+let source_shift_mv = 1e3*shift_source
+let sink_shift_mv = 1e3*shift_sink
+print zone_open_mv zone_narrow_mv source_shift_mv sink_shift_mv
 save v(out_lumped) v(out_line) i(vprobe_lumped) i(vprobe_line)
 tran 5n 61u 0 5n
 

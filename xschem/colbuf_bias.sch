@@ -983,18 +983,109 @@ N 2680 240 2660 240 {}
 C {lab_pin.sym} 2660 240 0 0 {name=l235 lab=ND}
 N 2720 240 2740 240 {}
 C {lab_pin.sym} 2740 240 0 1 {name=l236 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 400 0 0 {name=xkick
-W=40.0
-L=40.0
-MF=1
-model=cap_mim_m3_1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2700 400 0 0 {name=xrefs
+W=1
+L=4
+nf=1
+mult=1
+model=nfet_g5v0d10v5
 spiceprefix=""
 }
-N 2700 370 2700 350 {}
-C {lab_pin.sym} 2700 350 0 1 {name=l237 lab=ND}
-N 2700 430 2700 450 {}
-C {lab_pin.sym} 2700 450 0 1 {name=l238 lab=VDD}
-T {3.2 pF from VDD lifts ND
-during the supply ramp: the
-diode and 80 DAC gates hold
-17 pF against 0.5 uA} 2760 340 0 0 0.2 0.2 {}
+N 2720 370 2720 350 {}
+C {lab_pin.sym} 2720 350 0 1 {name=l237 lab=IBIAS}
+N 2720 430 2720 450 {}
+C {lab_pin.sym} 2720 450 0 1 {name=l238 lab=ncr}
+N 2680 400 2660 400 {}
+C {lab_pin.sym} 2660 400 0 0 {name=l239 lab=IBIAS}
+N 2720 400 2740 400 {}
+C {lab_pin.sym} 2740 400 0 1 {name=l240 lab=VSS}
+T {clamp 1/4 takes IBIAS
+while NT is still down} 2760 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3000 -400 0 0 {name=xpufs
+W=3
+L=1
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=""
+}
+N 3020 -430 3020 -450 {}
+C {lab_pin.sym} 3020 -450 0 1 {name=l241 lab=PU}
+N 3020 -370 3020 -350 {}
+C {lab_pin.sym} 3020 -350 0 1 {name=l242 lab=pug}
+N 2980 -400 2960 -400 {}
+C {lab_pin.sym} 2960 -400 0 0 {name=l243 lab=NT}
+N 3020 -400 3040 -400 {}
+C {lab_pin.sym} 3040 -400 0 1 {name=l244 lab=VSS}
+T {cascode on NT in parallel:
+conducts during the supply
+ramp, before PC is up} 3060 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3000 -240 0 0 {name=xsul
+W=1
+L=10
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=""
+}
+N 3020 -270 3020 -290 {}
+C {lab_pin.sym} 3020 -290 0 1 {name=l245 lab=VDD}
+N 3020 -210 3020 -190 {}
+C {lab_pin.sym} 3020 -190 0 1 {name=l246 lab=sus}
+N 2980 -240 2960 -240 {}
+C {lab_pin.sym} 2960 -240 0 0 {name=l247 lab=PW}
+N 3020 -240 3040 -240 {}
+C {lab_pin.sym} 3040 -240 0 1 {name=l248 lab=VDD}
+T {weak load, about 5 nA} 3060 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3000 -80 0 0 {name=xsup0
+W=6
+L=12
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=""
+}
+N 3020 -110 3020 -130 {}
+C {lab_pin.sym} 3020 -130 0 1 {name=l249 lab=sus}
+N 3020 -50 3020 -30 {}
+C {lab_pin.sym} 3020 -30 0 1 {name=l250 lab=VSS}
+N 2980 -80 2960 -80 {}
+C {lab_pin.sym} 2960 -80 0 0 {name=l251 lab=ND}
+N 3020 -80 3040 -80 {}
+C {lab_pin.sym} 3040 -80 0 1 {name=l252 lab=VSS}
+T {two probe units: about
+28 nA once ND is up} 3060 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3000 80 0 0 {name=xsup1
+W=6
+L=12
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=""
+}
+N 3020 50 3020 30 {}
+C {lab_pin.sym} 3020 30 0 1 {name=l253 lab=sus}
+N 3020 110 3020 130 {}
+C {lab_pin.sym} 3020 130 0 1 {name=l254 lab=VSS}
+N 2980 80 2960 80 {}
+C {lab_pin.sym} 2960 80 0 0 {name=l255 lab=ND}
+N 3020 80 3040 80 {}
+C {lab_pin.sym} 3040 80 0 1 {name=l256 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3000 240 0 0 {name=xsui
+W=1
+L=1
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=""
+}
+N 3020 210 3020 190 {}
+C {lab_pin.sym} 3020 190 0 1 {name=l257 lab=VDD}
+N 3020 270 3020 290 {}
+C {lab_pin.sym} 3020 290 0 1 {name=l258 lab=ND}
+N 2980 240 2960 240 {}
+C {lab_pin.sym} 2960 240 0 0 {name=l259 lab=sus}
+N 3020 240 3040 240 {}
+C {lab_pin.sym} 3040 240 0 1 {name=l260 lab=VSS}
+T {injector lifts ND until
+the probe pulls sus low} 3060 180 0 0 0.2 0.2 {}
