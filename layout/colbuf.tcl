@@ -28,7 +28,7 @@ set cap_gap 3.0
 set rails {VDD VSS}
 set wide_nets {VDD VSS OUT}
 set vertical_space 0.6
-set loop_space 1.2
+set loop_space 0.6
 set loop_array_width 140.0
 
 puts "colbuf layout: netlist $netlist_path"
@@ -262,9 +262,12 @@ foreach kind {n p} {
         return [expr {[dict get $a order] - [dict get $b order]}]
     }}} $seeds]
 
-    # Follow the seeds with the devices on their private series nodes
-    set ordered $seeds
+    # Follow each seed with the devices on its private series nodes
+    # A partner longer than its seed goes to the end of the row instead, where it stretches no loop track.
+    set ordered {}
+    set long {}
     foreach device $seeds {
+        lappend ordered $device
         set nodes {}
         foreach net [lrange [dict get $device nets] 0 2] {
             if {$net ni $rails && $net ni $top_ports && $net ni $loop_nets && [dict get $net_devices $net] == 2} {
@@ -276,14 +279,17 @@ foreach kind {n p} {
             lassign [dict get $other nets] d g s
             set linked 0
             foreach net $nodes {if {$net in [list $d $s]} {set linked 1}}
-            if {$linked} {
-                lappend ordered $other
-            } else {
+            if {!$linked} {
                 lappend remaining $other
+            } elseif {[dict get $other l] > [dict get $device l]} {
+                lappend long $other
+            } else {
+                lappend ordered $other
             }
         }
         set rest $remaining
     }
+    lappend ordered {*}$long
 
     # Keep the matched siblings of the seeds in the same block for a row of their own
     set siblings {}
@@ -500,9 +506,9 @@ proc pair_rows {pair} {
 
 # Place matched unit arrays in common centroid
 
-proc unit_rows {kind units {width 0}} {
+# Fit an array of units into rows no wider than the width, with room for the end dummies
+proc array_shape {units width} {
     global row_width device_gap
-    if {$units eq {}} {return {}}
     if {$width == 0} {set width $row_width}
     set sample [finger_item [lindex $units 0]]
     lassign $::cell_box([dict get $sample cell]) x1 y1 x2 y2
@@ -511,6 +517,13 @@ proc unit_rows {kind units {width 0}} {
     set count [llength $units]
     set rows [expr {int(ceil(double($count) / $most))}]
     set columns [expr {int(ceil(double($count) / $rows))}]
+    return [list $rows $columns]
+}
+
+proc unit_rows {kind units {width 0}} {
+    if {$units eq {}} {return {}}
+    lassign [array_shape $units $width] rows columns
+    set count [llength $units]
     set slots [expr {$rows * $columns}]
 
     # Pair each slot with its mirror through the centre, nearest first
@@ -560,6 +573,14 @@ proc unit_rows {kind units {width 0}} {
         list $key [llength $members]
     }]]]
     set keys [lmap {key size} $order {set key}]
+
+    # Deal first to the units on the loop block's cascode nodes, so that their pairs sit nearest the centre together
+    set first {}
+    set later {}
+    foreach key $keys {
+        if {[lindex $key 0] in $::cascode_nodes} {lappend first $key} else {lappend later $key}
+    }
+    set keys [concat $first $later]
     while {[llength $pairs] > 0} {
         set dealt 0
         foreach key $keys {
@@ -652,8 +673,77 @@ proc loop_rows {kind devices} {
     return $rows
 }
 
-proc loop_arrays {rows} {
-    return [lmap row $rows {dict merge $row {loop 1 centred 1}}]
+# Cluster the loop units by drain net instead of spreading them in common centroid
+# Each loop net fills pairs of columns from the bottom row up, and the left column of a pair is mirrored so that its
+# drains face those of the right column over short tracks. This gives up the common centroid of a few units, whose
+# ratio errors the trim takes out with the offset.
+proc loop_unit_rows {kind units width} {
+    global loop_nets
+    if {$units eq {}} {return {}}
+    lassign [array_shape $units $width] rows columns
+
+    # Walk the slots pair of columns by pair, bottom row first
+    set order {}
+    for {set pair 0} {$pair < $columns} {incr pair 2} {
+        for {set row 0} {$row < $rows} {incr row} {
+            for {set column $pair} {$column < min($pair + 2, $columns)} {incr column} {
+                lappend order [expr {$row * $columns + $column}]
+            }
+        }
+    }
+    set pair_slots [expr {2 * $rows}]
+
+    # Give each loop net whole pairs of columns, in the order of the loop nets
+    set groups [dict create]
+    foreach device $units {dict lappend groups [lindex [dict get $device nets] 0] $device}
+    set filled [dict create]
+    set next 0
+    foreach net $loop_nets {
+        if {![dict exists $groups $net]} continue
+        set members [dict get $groups $net]
+        foreach device $members slot [lrange $order $next [expr {$next + [llength $members] - 1}]] {
+            dict set filled $slot $device
+        }
+        set used [expr {int(ceil(double([llength $members]) / $pair_slots))}]
+        set next [expr {min($next + $used * $pair_slots, [llength $order])}]
+        dict unset groups $net
+    }
+
+    # Put the other units into the slots left over
+    set free {}
+    foreach slot $order {
+        if {![dict exists $filled $slot]} {lappend free $slot}
+    }
+    foreach device [concat {*}[dict values $groups]] {
+        if {$free eq {}} {error "no slot left for [dict get $device path] in the loop array"}
+        set free [lassign $free slot]
+        dict set filled $slot $device
+    }
+
+    set dummy [finger_item [dummy_of [lindex $units 0]] 1]
+    set result {}
+    for {set row 0} {$row < $rows} {incr row} {
+        set items [list $dummy]
+        for {set column 0} {$column < $columns} {incr column} {
+            set slot [expr {$row * $columns + $column}]
+            if {![dict exists $filled $slot]} {
+                lappend items $dummy
+                continue
+            }
+            set item [finger_item [dict get $filled $slot]]
+            # Mirror a single-finger unit by swapping its drain and source
+            if {$column % 2 == 0 && $column + 1 < $columns && [dict get $item nf] % 2} {
+                set drain [dict get $item d]
+                dict set item d [dict get $item s]
+                dict set item s $drain
+            }
+            lappend items $item
+        }
+        lappend items $dummy
+        lappend result [dict create kind $kind items $items loop 1 centred 1]
+    }
+    puts "colbuf layout: $kind loop units in $rows rows of $columns, clustered by drain"
+    return $result
 }
 
 # Give each mirror family its own array, the largest at the bottom
@@ -676,10 +766,10 @@ lappend rows {*}[family_rows n $units(n)]
 lappend rows {*}[other_rows n $others(n)]
 lappend rows {*}[pair_rows $pair]
 lappend rows {*}[other_rows n $loop_siblings(n)]
-lappend rows {*}[loop_arrays [unit_rows n $loop_units(n) $loop_array_width]]
+lappend rows {*}[loop_unit_rows n $loop_units(n) $loop_array_width]
 lappend rows {*}[loop_rows n $loop_others(n)]
 lappend rows {*}[loop_rows p $loop_others(p)]
-lappend rows {*}[loop_arrays [unit_rows p $loop_units(p) $loop_array_width]]
+lappend rows {*}[loop_unit_rows p $loop_units(p) $loop_array_width]
 lappend rows {*}[other_rows p $loop_siblings(p)]
 lappend rows {*}[other_rows p $others(p)]
 lappend rows {*}[lreverse [family_rows p $units(p)]]
@@ -699,6 +789,10 @@ proc gate_x {item index} {
 proc poly_contact_y {item} {
     set offset [expr {[dict get $item kind] eq "p" ? 0.32 : 0.275}]
     return [expr {[dict get $item w] / 2.0 + $offset}]
+}
+
+proc gate_pad_y {item} {
+    return [expr {-[poly_contact_y $item] - 0.045}]
 }
 
 # Vias and pads, centred
@@ -759,10 +853,11 @@ proc plan_row {row} {
                 [expr {$lift + $w / 2.0 - 0.16}]]
         }
         if {[dict get $item dummy]} continue
-        for {set index 0} {$index < $nf} {incr index} {
-            lappend pads [list gate [dict get $item g] [expr {$origin_x + [gate_x $item $index]}] \
-                [expr {$lift - [poly_contact_y $item] - 0.045}]]
-        }
+
+        # Take the gate up at the middle finger only, as a strap joins the fingers
+        set middle [expr {$nf / 2}]
+        lappend pads [list gate [dict get $item g] [expr {$origin_x + [gate_x $item $middle]}] \
+            [expr {$lift + [gate_pad_y $item]}]]
     }
     set width [expr {$x - $device_gap + $ring_clear - $row_left}]
 
@@ -801,9 +896,11 @@ proc lead_width {row} {
 proc zone_levels {pads side reach} {
     global rails track_width rail_width track_space loop_nets loop_space cascode_gates
     set spans [dict create]
+    set counts [dict create]
     foreach pad $pads {
         lassign $pad zone net x
         if {$zone ne $side} continue
+        dict incr counts $net
         if {[dict exists $spans $net]} {
             lassign [dict get $spans $net] low high
             dict set spans $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
@@ -826,9 +923,19 @@ proc zone_levels {pads side reach} {
                 set right [expr {max($right, $to + 0.4)}]
             }
         }
-        lappend order [list $net $left $right]
+        set class 2
+        if {$net in $loop_nets} {
+            set class 0
+        } elseif {$net in $cascode_gates} {
+            set class 1
+        }
+        set count [expr {$class < 2 ? [dict get $counts $net] : 0}]
+        lappend order [list $net $left $right $class $count]
     }
-    set order [lsort -real -index 1 $order]
+
+    # Stack the loop nets nearest the devices, then the cascode gates, each with the most pads first
+    # This keeps the pad drops of the loop nets short; the other tracks follow from left to right as before.
+    set order [lsort -integer -index 3 [lsort -integer -decreasing -index 4 [lsort -real -index 1 $order]]]
 
     set levels {}
     set placed [dict create]
@@ -1074,6 +1181,11 @@ foreach plan $plans {
             rect metal1 [expr {$origin_x + [stripe_x $item 0] - 0.16}] [expr {$origin_y + $w / 2.0 - 0.32}] \
                 [expr {$origin_x + [stripe_x $item [dict get $item nf]] + 0.16}] \
                 [expr {$origin_y + [poly_contact_y $item] + 0.115}]
+        } elseif {[dict get $item nf] > 1} {
+            # Strap the bottom gate contacts on metal1, level with the gate pad and clear of the diffusion contacts
+            set pad_y [expr {$origin_y + [gate_pad_y $item]}]
+            rect metal1 [expr {$origin_x + [gate_x $item 0] - 0.16}] [expr {$pad_y - 0.16}] \
+                [expr {$origin_x + [gate_x $item [expr {[dict get $item nf] - 1}]] + 0.16}] [expr {$pad_y + 0.16}]
         }
     }
 
