@@ -675,14 +675,14 @@ proc loop_rows {kind devices} {
 
 # Cluster the loop units by drain net instead of spreading them in common centroid
 # Each loop net fills pairs of columns from the bottom row up, and the left column of a pair is mirrored so that its
-# drains face those of the right column over short tracks. This gives up the common centroid of a few units, whose
-# ratio errors the trim takes out with the offset.
+# drains face those of the right column over short tracks. This gives up the common centroid of a few units: across
+# an array this small a process gradient moves a unit far less than its own random mismatch does.
 proc loop_unit_rows {kind units width} {
     global loop_nets
     if {$units eq {}} {return {}}
     lassign [array_shape $units $width] rows columns
 
-    # Walk the slots pair of columns by pair, bottom row first
+    # Order the slots by pairs of columns, bottom row first
     set order {}
     for {set pair 0} {$pair < $columns} {incr pair 2} {
         for {set row 0} {$row < $rows} {incr row} {
@@ -731,7 +731,7 @@ proc loop_unit_rows {kind units width} {
                 continue
             }
             set item [finger_item [dict get $filled $slot]]
-            # Mirror a single-finger unit by swapping its drain and source
+            # Mirror the left unit of a pair by swapping its drain and source, which a single finger allows
             if {$column % 2 == 0 && $column + 1 < $columns && [dict get $item nf] % 2} {
                 set drain [dict get $item d]
                 dict set item d [dict get $item s]
@@ -934,7 +934,7 @@ proc zone_levels {pads side reach} {
     }
 
     # Stack the loop nets nearest the devices, then the cascode gates, each with the most pads first
-    # This keeps the pad drops of the loop nets short; the other tracks follow from left to right as before.
+    # This keeps the pad drops of the loop nets short; the other tracks share levels from left to right.
     set order [lsort -integer -index 3 [lsort -integer -decreasing -index 4 [lsort -real -index 1 $order]]]
 
     set levels {}
