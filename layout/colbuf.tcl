@@ -861,7 +861,7 @@ proc plan_row {row} {
     }
     set width [expr {$x - $device_gap + $ring_clear - $row_left}]
 
-    # Centre a loop array on the loop verticals, so that its loop tracks run half the array each way
+    # Centre a loop array on the loop block first, then where its first loop net lines up with its vertical
     set left $row_left
     if {[dict exists $row centred]} {
         set centre [expr {[info exists ::array_centre] ? $::array_centre : $loop_left}]
@@ -1067,18 +1067,23 @@ foreach entry [lsort -real -index 1 $wanted] {
 }
 puts "colbuf layout: local verticals [join [lmap {net x} [dict get $trunk_x] {format %s@%.1f $net $x}]]"
 
-# Plan the loop arrays again, centred on the verticals of their own loop nets
-set centres {}
+# Plan the loop arrays again, with the pads of their first loop net under its vertical on average
+set offsets [dict create]
 foreach plan $plans {
     if {![dict get $plan centred]} continue
     foreach pad [dict get $plan pads] {
         set net [lindex $pad 1]
-        if {$net in $loop_nets && [dict exists $trunk_x $net]} {lappend centres [dict get $trunk_x $net]}
+        if {$net in $loop_nets && [dict exists $trunk_x $net]} {
+            dict lappend offsets $net [expr {[dict get $trunk_x $net] - [lindex $pad 2]}]
+        }
     }
 }
-if {$centres ne {}} {
-    set array_centre [expr {([tcl::mathfunc::min {*}$centres] + [tcl::mathfunc::max {*}$centres]) / 2.0}]
+foreach net $loop_nets {
+    if {![dict exists $offsets $net]} continue
+    set shifts [dict get $offsets $net]
+    set array_centre [expr {$loop_left + [tcl::mathop::+ {*}$shifts] / double([llength $shifts])}]
     set plans [lmap plan $plans row $rows {expr {[dict get $plan centred] ? [plan_row $row] : $plan}}]
+    break
 }
 
 # Decide which nets need a trunk in the spine

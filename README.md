@@ -51,7 +51,7 @@ cell is judged by `signoff/colbuf_core.toml`, which runs DRC, LVS and the
 | Quiescent current, every trimmed sample | at most 16 uA | 23.6 uA worst, 5 of 20 over | | | `trim`, schematic |
 | Settling, rising, far end, 5 mV | at most 3 us | 2.65 us | 2.46 us | 2.86 us | `step`, schematic |
 | Settling, falling | at most 3 us | 2.64 us | 2.68 us | 2.84 us | `step`, schematic |
-| Settling, worse of both, drawn cell | at most 3 us | 2.829 us | 2.924 us | 2.999 us | `step`, extracted |
+| Settling, worse of both, drawn cell | at most 3 us | 2.827 us | 2.923 us | 2.998 us | `step`, extracted |
 | Static error after trim, worst of 20 | at most 4 mV | 1.57 mV | 0.98 mV | 1.98 mV | `trim`, schematic |
 | Untrimmed offset sigma | stretch, at most 3 mV | 1.52 mV | 1.47 mV | 1.58 mV | `trim`, schematic |
 | Hold ripple, 10 pF | at most 2 mV | 0.019 mV | 0.020 mV | 0.065 mV | `hold`, schematic |
