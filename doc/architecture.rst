@@ -51,10 +51,19 @@ One code moves both edges together by 2 Iu / gm1, where gm1 is the
 transconductance of one quarter (about 20 /V times 1.5 uA at tt). One PMOS
 unit feeds U into a 36-unit NMOS diode, so the step is near 0.87 mV at tt and
 scales with 1/gm1 to the corners. The diode and the 80 DAC gates on its line
-hold about 17 pF, which 0.5 uA charges in some 20 us. A 3.2 pF MIM capacitor
-from VDD lifts the line during the supply ramp, so the DAC current is there
-when the first level arrives. The same capacitor couples about a sixth of any
-supply ripple into the DAC line.
+hold about 17 pF, which 0.5 uA alone would charge in some 20 us. A start-up
+injector brings the line up during the supply ramp instead. Two DAC units
+probe ND against a load of about 5 nA from PW. While ND is low the probe
+node stays high and drives an NMOS follower from VDD into ND. Once ND is
+within a few tens of millivolts of its level the probe draws about 28 nA,
+pulls its node to about 30 mV and turns the follower off, and the diode sets
+the rest with a time constant near 1.7 us.
+
+The bias lines must also come up well before the end of the ramp. The PU
+feeder carries a second upper cascode on NT beside the one on PC, because PC
+sits 2.3 to 2.9 V below VDD and stays below an NMOS threshold until VDD is
+above 4 V at ss_cold. A 1/4 clamp from IBIAS to the source of the reference
+cascode takes the bias current until NT is up.
 
 Cascodes
 --------

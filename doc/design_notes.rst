@@ -249,3 +249,84 @@ Trapezoidal steps at the bottom of the ramp
 At ss_cold the ``function`` transient stopped with "timestep too small" near
 1.6 V of supply, while the bias lines were still coming up. The bench runs
 with gear integration, which gets through the ramp.
+
+Bias lines late at ss_cold and the kick overshoot at ff_hot
+-----------------------------------------------------------
+
+With the kick capacitor in place, ``function`` still missed the first levels
+after the supply ramp at ss_cold (1.30 V off) and at ff_hot (10.4 mV off).
+At ss_cold the PU feeder's upper cascode is gated by PC, which sits about
+2.9 V below VDD, so the feeder stayed off until VDD passed 4.1 V near the end
+of the ramp. PU then took about 4 us to come down against its gate
+capacitors, and OUT, which MP had pulled up to 2.8 V during the ramp, had
+no pull-down until then. At ff_hot the kick lifted ND 60 mV above its level.
+ND relaxes with the 36-unit diode against 111 unit gates, a time constant
+near 1.7 us, so the excess trim current was still there 3 us after the ramp.
+
+The PU feeder now has a second upper cascode on NT in parallel, which
+conducts from about 2 V of supply, and PC takes over once it is higher. The
+kick capacitor is gone. Two DAC units probe ND against a 5 nA load on the
+node ``sus``, and while ND is low ``sus`` stays high and drives an NMOS
+injector from VDD into ND. Once ND reaches its level the probe draws about
+28 nA and pulls ``sus`` to 30 mV, which turns the injector fully off
+(``op``, tt, 14 nA more supply current, centre moved by 1 uV). A 1/4 clamp
+from IBIAS to the reference cascode's source takes the bias current while
+NT is still down. Without it, the ideal 1 uA source of the bench drove IBIAS
+above 100 V and the ss_cold transient stopped with "timestep too small".
+``function`` now reads no miss at tt, ss_cold and ff_hot (schematic), the
+first level 0.08 mV off at ss_cold and 0.99 mV at ff_hot.
+
+Hold pulses that were integration ringing
+-----------------------------------------
+
+``hold`` counted one 100 nA pulse at ss_cold on 10 pF, and the narrowed hold
+five on the line. The waveform showed the load current alternating between
++110 and -110 nA from one 5 ns step to the next for 20 us, while OUT stayed
+within 1 uV. That is the trapezoidal rule ringing on a settled capacitor,
+not a current in the circuit. Both hold benches now integrate with gear, and
+they count no pulse at any corner (schematic).
+
+Narrowed hold did not respond
+-----------------------------
+
+``hold_narrow`` searched for the threshold shift of the edge devices that
+closes the zone, from a trial shift of the same sign on the PMOS sources of
+``colbuf_cmpp`` and the NMOS sinks of ``colbuf_cmpn``. In the split-pair
+comparator those two shifts move the edges the same way, so the trial moved
+the zone by 0.013 mV and the bench stopped. Weaker sources and weaker sinks
+both narrow the zone. The bench now weakens each of the four devices by
+4 sigma of its own threshold mismatch, from the kit's coefficients of
+12 mV um (PMOS) and 8.2 mV um (NMOS). The zone goes from 0.35 to 0.23 mV
+at tt and stays open, and the hold rows are met at every corner.
+
+Extracted settling over 3 us at ff_hot
+--------------------------------------
+
+The first drawn cell settled in 3.05 us at ff_hot on its C-only extraction
+(``step``, 2.86 us on the schematic). Its wiring put 58 fF on GP and 89 fF
+on DX, and the falling step undershoots the far end by about 68 mV and
+rings back, so the settling time is where the second lobe drops under 5 mV.
+The layout script now groups the PMOS sources of the loop by drain net with
+facing drains under the GP track, straps the fingers of each device on one
+gate pad, and routes the loop nets nearest the devices with 0.6 um spacing.
+GP went to 42 fF and DX to 73 fF, and the extracted step reads 2.83, 2.92 and
+3.00 us at tt, ss_cold and ff_hot. About 23 fF of DX and of KA is Magic
+counting the damping capacitor's metal4 connection over its metal3 bottom
+plate, which the capacitor's top plate shields in silicon. Without that term
+the step would read 2.94 us at ff_hot. The extraction is left as it is.
+The sources into GP and DX are no longer in common centroid, and a gradient
+across the eleven units of that array is not covered by the mismatch run.
+
+Smaller share of the standing current in MP and MN
+--------------------------------------------------
+
+``trim`` found the idle current of the 20 samples between 12.4 and 21.5 uA
+at tt against 16 uA. One threshold sigma of the pair quarter M1b moves the
+idle current by 1.4 uA and one of M1a by 1.2 uA, because the quarter's error
+moves the overlap at its comparator node by about one DAC unit and MP or MN
+copy the change (sensitivity run of every device at tt, schematic). A shunt
+diode 20 times MPD and MND instead of 10 cut the nominal idle current from
+15.2 to 14.3 uA, and 30 times to 13.9 uA, but the 10 pF hold then rippled
+by 0.37 and 1.23 mV at ss_cold, with six 100 nA pulses at 30 times, and
+``step`` slowed to 2.92 and 2.98 us at ff_hot. The standing current that MP
+and MN carry is what damps the hold, so the shunt stays at 10 times.
