@@ -1,5 +1,8 @@
 Hold with the dead zone narrowed
 
+* The includes of the corner and the cell come first, from bench/hold_narrow.py.
+* INCLUDES
+
 * Feed the supply
 vsup vdd 0 {vdd}
 
@@ -24,14 +27,6 @@ xline vdd 0 bias_line in_line out_line 0 0 0 0 0 vdd colbuf
 vprobe_line out_line near_line 0
 xcolumn near_line far_line column
 
-
-* Measure the zone on a third buffer with its output forced
-ibias_probe vdd bias_probe 1u
-vforce out_probe 0 {(vdd+1)/2}
-vlevel level_probe 0 {(vdd+1)/2}
-vdiff src_probe level_probe 0
-rsrc_probe src_probe in_probe 1k
-xprobe vdd 0 bias_probe in_probe out_probe 0 0 0 0 0 vdd colbuf
 
 * Build the column line
 .subckt column near far
@@ -67,81 +62,13 @@ set num_threads=1
 * pulse count would take for a limit cycle.
 option method=gear
 
-* Find the zone edges of the probe buffer
-* The edges are the input offsets where the output sources and sinks 1 uA.
-let zone_open = 1e30
-let zone_narrow = 1e30
-let edge_source = 1e30
-let edge_sink = 1e30
-let area_source = 0
-let area_sink = 0
-let shift_source = 0
-let shift_sink = 0
+* Weaken the edge devices of both buffers
+* bench/hold_narrow.py writes the lines for each view here, because the
+* extracted layout names its devices other than the schematic.
+let area = 0
 let shift = 0
-dc vdiff -6m 6m 0.1m
-let input_offset = v(src_probe) - v(level_probe)
-meas dc edge_source find input_offset when i(vforce)=1u cross=1 > /dev/null
-meas dc edge_sink find input_offset when i(vforce)=-1u cross=1 > /dev/null
-let zone_open = edge_source - edge_sink
+* EDGE DEVICES
 
-* Size the 4 sigma threshold shift of the edge devices
-* The kit's mismatch coefficients are 12 mV um (PMOS) and 8.2 mV um (NMOS)
-* over the root of the gate area. The upper edge is set by the two PMOS
-* sources into GP, the lower one by the two NMOS sinks under GN.
-let area_source = 1e12*@m.xprobe.xcmpp.xs0.msky130_fd_pr__pfet_g5v0d10v5[w]*@m.xprobe.xcmpp.xs0.msky130_fd_pr__pfet_g5v0d10v5[l]
-let area_sink = 1e12*@m.xprobe.xcmpn.xk0.msky130_fd_pr__nfet_g5v0d10v5[w]*@m.xprobe.xcmpn.xk0.msky130_fd_pr__nfet_g5v0d10v5[l]
-let shift_source = 4*12m/sqrt(area_source)
-let shift_sink = 4*8.2m/sqrt(area_sink)
-
-* Weaken the sources and the sinks of all three buffers
-* Less current in either narrows the zone, and the corner's own threshold
-* shift of each device is kept.
-let shift = @m.xprobe.xcmpp.xs0.msky130_fd_pr__pfet_g5v0d10v5[delvto] - shift_source
-alter @m.xprobe.xcmpp.xs0.msky130_fd_pr__pfet_g5v0d10v5[delvto] = $&shift
-let shift = @m.xprobe.xcmpp.xs1.msky130_fd_pr__pfet_g5v0d10v5[delvto] - shift_source
-alter @m.xprobe.xcmpp.xs1.msky130_fd_pr__pfet_g5v0d10v5[delvto] = $&shift
-let shift = @m.xprobe.xcmpn.xk0.msky130_fd_pr__nfet_g5v0d10v5[delvto] + shift_sink
-alter @m.xprobe.xcmpn.xk0.msky130_fd_pr__nfet_g5v0d10v5[delvto] = $&shift
-let shift = @m.xprobe.xcmpn.xk1.msky130_fd_pr__nfet_g5v0d10v5[delvto] + shift_sink
-alter @m.xprobe.xcmpn.xk1.msky130_fd_pr__nfet_g5v0d10v5[delvto] = $&shift
-let shift = @m.xlumped.xcmpp.xs0.msky130_fd_pr__pfet_g5v0d10v5[delvto] - shift_source
-alter @m.xlumped.xcmpp.xs0.msky130_fd_pr__pfet_g5v0d10v5[delvto] = $&shift
-let shift = @m.xlumped.xcmpp.xs1.msky130_fd_pr__pfet_g5v0d10v5[delvto] - shift_source
-alter @m.xlumped.xcmpp.xs1.msky130_fd_pr__pfet_g5v0d10v5[delvto] = $&shift
-let shift = @m.xlumped.xcmpn.xk0.msky130_fd_pr__nfet_g5v0d10v5[delvto] + shift_sink
-alter @m.xlumped.xcmpn.xk0.msky130_fd_pr__nfet_g5v0d10v5[delvto] = $&shift
-let shift = @m.xlumped.xcmpn.xk1.msky130_fd_pr__nfet_g5v0d10v5[delvto] + shift_sink
-alter @m.xlumped.xcmpn.xk1.msky130_fd_pr__nfet_g5v0d10v5[delvto] = $&shift
-let shift = @m.xline.xcmpp.xs0.msky130_fd_pr__pfet_g5v0d10v5[delvto] - shift_source
-alter @m.xline.xcmpp.xs0.msky130_fd_pr__pfet_g5v0d10v5[delvto] = $&shift
-let shift = @m.xline.xcmpp.xs1.msky130_fd_pr__pfet_g5v0d10v5[delvto] - shift_source
-alter @m.xline.xcmpp.xs1.msky130_fd_pr__pfet_g5v0d10v5[delvto] = $&shift
-let shift = @m.xline.xcmpn.xk0.msky130_fd_pr__nfet_g5v0d10v5[delvto] + shift_sink
-alter @m.xline.xcmpn.xk0.msky130_fd_pr__nfet_g5v0d10v5[delvto] = $&shift
-let shift = @m.xline.xcmpn.xk1.msky130_fd_pr__nfet_g5v0d10v5[delvto] + shift_sink
-alter @m.xline.xcmpn.xk1.msky130_fd_pr__nfet_g5v0d10v5[delvto] = $&shift
-
-* Measure the narrowed zone
-let edge_source = 1e30
-let edge_sink = 1e30
-dc vdiff -6m 6m 0.1m
-let input_offset = v(src_probe) - v(level_probe)
-meas dc edge_source find input_offset when i(vforce)=1u cross=1 > /dev/null
-meas dc edge_sink find input_offset when i(vforce)=-1u cross=1 > /dev/null
-let zone_narrow = edge_source - edge_sink
-if (zone_open > 1e29) or (zone_narrow > 1e29)
-  echo Error: the zone was not measured
-  quit 1
-end
-if zone_narrow >= zone_open
-  echo Error: the threshold shift did not narrow the zone
-  quit 1
-end
-let zone_open_mv = 1e3*zone_open
-let zone_narrow_mv = 1e3*zone_narrow
-let source_shift_mv = 1e3*shift_source
-let sink_shift_mv = 1e3*shift_sink
-print zone_open_mv zone_narrow_mv source_shift_mv sink_shift_mv
 save v(out_lumped) v(out_line) i(vprobe_lumped) i(vprobe_line)
 tran 5n 61u 0 5n
 

@@ -78,8 +78,9 @@ Run them from the project's root::
 The target rebuilds the flat netlist, as ``make signoff`` does, and then runs
 each bench at each corner, 16 runs in all. Four run at once, each one a
 ``signoff sim`` of its own on one core. Each run keeps its deck and log in
-``build/signoff/colbuf_crossings.sim.BENCH.CORNER``. A full run takes two to
-two and a half minutes on eight cores, most of it in the ``trimdac`` bench.
+``build/signoff/colbuf_crossings.sim.BENCH.CORNER``. A full run takes two and a
+half to four and a half minutes on eight cores, most of it in the
+``trimdac`` bench.
 
 The command prints each run as it starts and ends, then a table of all the
 figures. It writes these files.
@@ -113,7 +114,9 @@ Results
 -------
 
 These figures come from ``make crossings`` on the schematic netlist of the
-split-pair comparator, one run of each bench at each crossing.
+split-pair comparator with its start-up injector, one run of each bench at
+each crossing. The ``hold`` bench integrates with gear and counts current
+pulses above 100 nA.
 
 .. list-table::
    :header-rows: 1
@@ -128,10 +131,10 @@ split-pair comparator, one run of each bench at each crossing.
    * - Quiescent current
      - at most 16 uA, stated at 5.0 V and 27 C
      - ``iq``
-     - 15.02 uA
-     - 15.17 uA
-     - 14.25 uA
-     - 16.00 uA
+     - 15.05 uA
+     - 15.19 uA
+     - 14.27 uA
+     - 16.01 uA
    * - Settling, rising
      - at most 3 us
      - ``step``
@@ -149,23 +152,23 @@ split-pair comparator, one run of each bench at each crossing.
    * - Hold ripple, 10 pF
      - at most 2 mV
      - ``hold``
-     - 0.016 mV
+     - 0.014 mV
      - 0.069 mV
-     - 15.126 mV
-     - 0.044 mV
+     - 13.5 mV
+     - 0.047 mV
    * - Hold ripple, column line
      - at most 2 mV
      - ``hold``
-     - 0.109 mV
-     - 0.165 mV
+     - 0.110 mV
+     - 0.172 mV
      - 0.077 mV
-     - 0.225 mV
+     - 0.238 mV
    * - Current pulses above 100 nA, 10 pF
      - none
      - ``hold``
-     - 1
      - 0
-     - 992
+     - 0
+     - 104
      - 0
    * - Current pulses above 100 nA, column line
      - none
@@ -195,21 +198,28 @@ split-pair comparator, one run of each bench at each crossing.
      - 35.1 mV
      - 21.8 mV
      - 34.6 mV
+   * - Dead-zone width
+     - no limit
+     - ``trimdac``
+     - 0.29 mV
+     - 0.46 mV
+     - 0.36 mV
+     - 0.39 mV
    * - Zone centre at mid code
      - design aim 0.3 mV
      - ``trimdac``
-     - -0.67 mV
+     - -0.66 mV
      - -0.67 mV
      - -0.84 mV
-     - -0.60 mV
+     - -0.59 mV
 
-Four figures miss the specification's limits at these crossings. At
-ss_passives_low (slow transistors at -40 C and 4.5 V against fast passives)
-the 10 pF hold is a limit cycle: 992 current pulses above 100 nA and 15 mV of
-ripple, while the column line holds. Settling takes 3.27 us at ss_cold_high
-(5.5 V) and 3.19 us at ff_passives_high, and ss_cold_high shows one pulse on
-10 pF. These cases are listed in the project's pending list and are not mended
-yet.
+All 16 runs printed their figures, in 4 minutes 27 seconds. Three figures
+miss the specification's limits. At ss_passives_low (slow transistors at
+-40 C and 4.5 V against fast passives) the 10 pF hold is a limit cycle, 104
+current pulses above 100 nA and 13.5 mV of ripple, while the column line
+holds. Settling takes 3.27 us at ss_cold_high, where the step from 1.5 V to
+5.0 V is the largest, and 3.19 us at ff_passives_high, where the damping
+capacitors are large. These cases stay in the project's pending list.
 
 Run on the first circuit
 ------------------------

@@ -330,3 +330,20 @@ diode 20 times MPD and MND instead of 10 cut the nominal idle current from
 by 0.37 and 1.23 mV at ss_cold, with six 100 nA pulses at 30 times, and
 ``step`` slowed to 2.92 and 2.98 us at ff_hot. The standing current that MP
 and MN carry is what damps the hold, so the shunt stays at 10 times.
+
+Narrowed hold on the extracted layout
+-------------------------------------
+
+``hold_narrow`` weakened the edge devices by their schematic names, which
+the flat extraction does not have, so on the extracted layout every
+``alter`` failed and the run went on unchanged. It also swept the zone with
+both loaded buffers in the same deck. Their closed loops made each DC point
+fall back to gmin stepping, and one sweep point took about 5 s on the
+extraction, so the run had not ended after 25 minutes. The bench is now the
+command ``bench/hold_narrow.py``. It finds the two PMOS sources from PU into
+GP and the two NMOS sinks under the sink node of ``colbuf_cmpn`` by their
+nets in either view, sweeps the zone on the probe buffer alone over 2 mV
+either side of zero, and runs the hold in a deck of its own. At tt it takes
+about 90 s on the schematic and 2.5 minutes on the extraction, where the
+zone goes from 0.31 to 0.21 mV and the 10 pF hold ripples by 0.029 mV with
+no pulse.
