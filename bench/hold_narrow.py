@@ -4,8 +4,10 @@
 import os
 import pathlib
 import re
-import subprocess
 import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from spicerun import BenchError, finish, start, substitute  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -37,18 +39,6 @@ SIGMAS = 4
 
 FIGURE = re.compile(r"(\w+)\s*=\s*(\S+)")
 
-# Write this start-up file into the run folder, because ngspice reads it
-# from there and the kit's models need the hsa compatibility mode.
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 def log(text):
@@ -169,21 +159,13 @@ def alter_lines(sources, sinks, buffers):
 
 
 def deck(template, header, netlist, sources, sinks, buffers):
-    text = template.read_text()
-    for marker in ("* INCLUDES", "* EDGE DEVICES"):
-        if text.count(marker) != 1:
-            raise BenchError(f"{template} holds {text.count(marker)} '{marker}' lines, not 1")
-    text = text.replace("* INCLUDES", f".include {header}\n.include {netlist}")
-    return text.replace("* EDGE DEVICES", alter_lines(sources, sinks, buffers))
+    return substitute(template, {
+        "* INCLUDES": f".include {header}\n.include {netlist}",
+        "* EDGE DEVICES": alter_lines(sources, sinks, buffers),
+    })
 
 
 # Run ngspice
-
-def check_log(output):
-    for line in output.splitlines():
-        if re.search(r"^\s*error|timestep too small|aborted|not available", line, re.I):
-            raise BenchError(f"ngspice: {line.strip()}")
-
 
 def read_figures(output, names):
     found = {}
@@ -210,23 +192,23 @@ def main():
         # Find the edge devices
         sources, sinks = edge_devices(netlist)
 
-        # Simulate the zone, then the hold
-        (folder / ".spiceinit").write_text(SPICEINIT)
-        figures = {}
+        # Simulate the zone and the hold at once
+        runs = []
         for name, template, buffers, names in DECKS:
-            run = folder / f"{name}.sp"
-            run.write_text(deck(template, header, netlist, sources, sinks, buffers))
-            log(f"running {run.name}")
-            result = subprocess.run(["ngspice", "-b", run.name], cwd=folder,
-                                    capture_output=True, text=True)
-            output = result.stdout + result.stderr
-            (folder / f"{name}.log").write_text(output)
-            if result.returncode != 0:
-                raise BenchError(f"ngspice failed on {run.name} with status "
-                                 f"{result.returncode}, log in {name}.log")
-            check_log(output)
-            figures.update(read_figures(result.stdout, names))
-            log(f"{name}: " + ", ".join(f"{key} {figures[key]}" for key in names))
+            text = deck(template, header, netlist, sources, sinks, buffers)
+            runs.append((name, names, start(folder, name, text)))
+            log(f"running {name}.sp")
+        figures = {}
+        problems = []
+        for name, names, process in runs:
+            try:
+                output = finish(folder, name, process)
+                figures.update(read_figures(output, names))
+                log(f"{name}: " + ", ".join(f"{key} {figures[key]}" for key in names))
+            except BenchError as problem:
+                problems.append(str(problem))
+        if problems:
+            raise BenchError("; ".join(problems))
     except (BenchError, OSError) as problem:
         print(f"hold_narrow: error: {problem}", file=sys.stderr)
         return 1

@@ -1,4 +1,8 @@
-Trim DAC transfer
+Trim DAC transfer, one run of codes
+
+* The includes and the run of codes come first, from bench/trimdac.py.
+* INCLUDES
+* SEGMENT
 
 * Pass the supply to the control block
 .csparam supply={vdd}
@@ -37,14 +41,14 @@ save i(vforce)
 let sink = vector(64)
 let source = vector(64)
 let centre = vector(64)
-let sink_guess = 0
-let source_guess = 0
+let sink_guess = start_guess
+let source_guess = start_guess
 let last_step = 0.9m
 let broken = 0
 let wide = 1
 let order = 0
-let code = 32
-let neighbour = 31
+let code = first_code
+let neighbour = first_code
 let level = 0
 let middle = 0
 let measured = 0
@@ -54,14 +58,10 @@ let hit = 0
 * so every edge is swept only 0.3 mV either side of its prediction. The
 * measures write to /dev/null, which keeps the log to the figures, and a
 * failed measure still reports its error.
-* Walk up from mid code, then down
-while order < 64
-  let code = 32 + order
-  let neighbour = code - 1
-  if order > 31
-    let code = 63 - order
-    let neighbour = code + 1
-  end
+* Walk from the first code in its direction
+while order < code_count
+  let code = first_code + direction*order
+  let neighbour = code - direction
 
   * Predict the edges from the last step
   if order > 0
@@ -167,19 +167,9 @@ while order < 64
   let order = order + 1
 end
 
-* Report steps, range and zone
-if broken = 0
-  let steps = 1e3*(centre[1,63] - centre[0,62])
-  let step_min_mv = vecmin(steps)
-  let step_max_mv = vecmax(steps)
-  let range_mv = 1e3*(centre[63] - centre[32])
-  let lower_range = 1e3*(centre[32] - centre[0])
-  if lower_range < range_mv
-    let range_mv = lower_range
-  end
-  let zone_mv = 1e3*(source[32] - sink[32])
-  let centre_mv = 1e3*centre[32]
-  print step_min_mv step_max_mv range_mv zone_mv centre_mv
+* Report a run that stopped
+if broken = 1
+  echo Error: the run of codes from $&first_code stopped at code $&code
 end
 
 * Report the CPU time

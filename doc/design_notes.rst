@@ -347,3 +347,14 @@ either side of zero, and runs the hold in a deck of its own. At tt it takes
 about 90 s on the schematic and 2.5 minutes on the extraction, where the
 zone goes from 0.31 to 0.21 mV and the 10 pF hold ripples by 0.029 mV with
 no pulse.
+
+Trim DAC bench on the extracted layout
+--------------------------------------
+
+Every DC point of ``trimdac`` costs a full operating point, and on the
+extracted layout the walk over 64 codes took 7.3 minutes at tt on one core.
+The bench is now the command ``bench/trimdac.py``, which runs four walks of
+16 codes at once from codes 32, 48, 31 and 15, each with its own coarse
+sweep at its first code, and computes the steps, range, zone and centre
+from the edges that the four runs print. At tt on the schematic it reads
+the same steps as the single walk to 0.1 uV and a centre 2 uV apart.

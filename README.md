@@ -76,10 +76,9 @@ every run.
 Take the 1 uA bias from a current source that can rise to about 1 V. Drive
 the TRIM pins from static levels and write the code that the production
 tester picks. The buffer needs no compensation network. It holds 10 pF lumped
-or the full line to a fraction of a millivolt. The `function` bench's first
-level, 4 us after a 20 us supply ramp, is met at tt and missed at ss_cold and
-ff_hot. Keep supply ripple low, because about a sixth of it couples into the
-DAC bias line.
+or the full line to a fraction of a millivolt. The bias lines start by
+themselves while the supply ramps, and the `function` bench's first level,
+4 us after a 20 us supply ramp, is within 1 mV at every sign-off corner.
 
 ### Production trim
 
@@ -126,7 +125,7 @@ CI wall time on 8 cores was 10 minutes 55 seconds for the whole of `.ci/run` on 
 | `spice/colbuf.spice` | top level |
 | `layout/` | Magic script of the whole buffer and the picture script |
 | `crossings/` | configuration of the crossing runs |
-| `bench/` | ngspice benches `iq`, `step`, `hold`, `hold_narrow`, `trimdac`, `function` and the `trim` command |
+| `bench/` | ngspice benches `iq`, `step`, `hold` and `function`, and the commands `trim`, `trimdac` and `hold_narrow` with their decks |
 | `tester/` | production trim tester |
 | `tests/` | pytest cases, with their inputs in `tests/cases/` |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
