@@ -357,4 +357,6 @@ The bench is now the command ``bench/trimdac.py``, which runs four walks of
 16 codes at once from codes 32, 48, 31 and 15, each with its own coarse
 sweep at its first code, and computes the steps, range, zone and centre
 from the edges that the four runs print. At tt on the schematic it reads
-the same steps as the single walk to 0.1 uV and a centre 2 uV apart.
+steps of 0.729 and 0.965 mV, a half-range of 27.8 mV and a centre of
+-0.68 mV, the figures of the single walk to the digits that they were
+recorded with.
