@@ -140,17 +140,21 @@ Budgets
      - 1.0 uA
    * - DAC current (diode and two copies, the copies are part of the tail path)
      - 0.5 uA
-   * - bias lines PW, NT, PC, PU, the DAC diode and the two followers
-     - 3.5 uA
+   * - bias lines PW, NT, PC, PU (two units), the DAC diode and the two followers
+     - 4.0 uA
    * - standing current in MP and MN, nominal
      - about 1 uA
    * - total (specification 16 uA, stretch 10 uA)
-     - about 14 uA
+     - about 14.5 uA
 
 The matching figures are given by the ``trim`` run with its 20 samples a
 corner. Every random term is a current-ratio error of a unit array or the
-threshold of one pair quarter. The single-unit feeder of the PU line sets the
-PMOS source currents of the whole part and adds to the untrimmed offset. Its
-error moves the two edges by different amounts (72 and 144 units of current),
-so it also changes the overlap, and with it the standing current and the
-idle current of the part.
+threshold of one pair quarter. The PU line sets the PMOS source currents of
+the whole part, and through the DAC diode the DAC current, so its error moves
+the two edges by different amounts (107 and 181 units of current). It
+therefore adds to the untrimmed offset and changes the overlap, and with it
+the standing current and the idle current of the part. The line is built from
+two feeder units and two PMOS reference units, which halves the variance of
+its error for 0.5 uA more supply current. The two feeders share one cascode
+stack of 6 um, which has the geometry of the reference cascode and puts the
+feeders at the reference's drain voltage.

@@ -330,3 +330,71 @@ diode 20 times MPD and MND instead of 10 cut the nominal idle current from
 by 0.37 and 1.23 mV at ss_cold, with six 100 nA pulses at 30 times, and
 ``step`` slowed to 2.92 and 2.98 us at ff_hot. The standing current that MP
 and MN carry is what damps the hold, so the shunt stays at 10 times.
+
+PU line from one feeder unit
+----------------------------
+
+``trim`` found an untrimmed offset sigma of 1.84 mV at tt (20 samples,
+schematic) against the 1.2 mV that the error budget after trim assumes. A
+sensitivity run of every device at tt put 1.43 mV of zone centre on one
+threshold sigma of the single PU feeder unit and 0.91 mV on the PU reference
+diode, together about 1.7 mV. The PU current sets every PMOS source into GP
+and DX and, through the DAC diode, the DAC current, so a PU error moves the
+two edges by 107 and 181 units.
+
+The PU line is now two NMOS feeder units from IBIAS into two PMOS reference
+units, all of the unit geometry, and carries 1 uA. The feeders share one
+cascode stack twice as wide as before. Its lower cascode then has the
+geometry and current of the reference cascode, so the feeders sit at the
+reference's drain voltage. The single 3 um cascode had put the feeder 10 mV
+below it at ss_cold, where the feeder carried 0.2 % less than a tail unit
+and moved the zone centre by about -0.2 mV (DC, nominal devices).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (schematic)
+     - Bench and corner
+     - One feeder unit
+     - Two feeder units
+   * - Untrimmed offset sigma, 20 samples
+     - ``trim``, tt
+     - 1.84 mV
+     - 1.23 mV
+   * - Untrimmed offset sigma, 20 samples
+     - ``trim``, ss_cold and ff_hot
+     - not run
+     - 1.21 and 1.24 mV
+   * - Idle current of the trimmed samples
+     - ``trim``, tt
+     - 12.4 to 21.5 uA
+     - 13.0 to 18.8 uA
+   * - Quiescent current
+     - ``iq``, tt
+     - 15.2 uA
+     - 15.80 uA
+   * - Settling
+     - ``step``, ff_hot
+     - 2.86 us
+     - 2.82 us
+   * - Hold ripple, 10 pF and line
+     - ``hold``, ss_cold
+     - met
+     - 0.007 and 0.027 mV, no pulse
+   * - Misses after the supply ramp
+     - ``function``, tt, ss_cold, ff_hot
+     - 0
+     - 0
+   * - Zone centre at mid code
+     - ``trimdac``, tt, ss_cold, ff_hot
+     - -0.68, -0.84, -0.60 mV
+     - -0.57, -0.67, -0.55 mV
+   * - Trim step
+     - ``trimdac``, tt, ss_cold, ff_hot
+     - met
+     - 0.73 to 0.96, 0.54 to 0.76, 0.96 to 1.20 mV
+
+The two feeders stay in the cell. The two runs of ``trim`` draw different
+samples, because the netlist has two more devices, and a sigma from 20
+samples carries about 16 % of sampling error. At tt the figure is still
+0.03 mV over the 1.2 mV aim.

@@ -285,7 +285,7 @@ N 580 80 560 80 {}
 C {lab_pin.sym} 560 80 0 0 {name=l63 lab=PU}
 N 620 80 640 80 {}
 C {lab_pin.sym} 640 80 0 1 {name=l64 lab=VDD}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 240 0 0 {name=xpuf
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 240 0 0 {name=xpuf0
 W=6
 L=12
 nf=1
@@ -301,9 +301,9 @@ N 580 240 560 240 {}
 C {lab_pin.sym} 560 240 0 0 {name=l67 lab=IBIAS}
 N 620 240 640 240 {}
 C {lab_pin.sym} 640 240 0 1 {name=l68 lab=VSS}
-T {unit feeder} 660 180 0 0 0.2 0.2 {}
+T {PU feeder, one of two units} 660 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 400 0 0 {name=xpufc
-W=3
+W=6
 L=1
 nf=1
 mult=1
@@ -318,12 +318,13 @@ N 580 400 560 400 {}
 C {lab_pin.sym} 560 400 0 0 {name=l71 lab=NT}
 N 620 400 640 400 {}
 C {lab_pin.sym} 640 400 0 1 {name=l72 lab=VSS}
-T {two cascodes keep each
+T {merged cascodes, 3 um a
+unit; two keep each
 under 3 V, so impact
 ionization stays out
 of the PU reference} 660 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 -400 0 0 {name=xpufu
-W=3
+W=6
 L=1
 nf=1
 mult=1
@@ -338,7 +339,7 @@ N 880 -400 860 -400 {}
 C {lab_pin.sym} 860 -400 0 0 {name=l75 lab=PC}
 N 920 -400 940 -400 {}
 C {lab_pin.sym} 940 -400 0 1 {name=l76 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 -240 0 0 {name=xpu
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 -240 0 0 {name=xpu0
 W=8
 L=20
 nf=1
@@ -354,7 +355,8 @@ N 880 -240 860 -240 {}
 C {lab_pin.sym} 860 -240 0 0 {name=l79 lab=PU}
 N 920 -240 940 -240 {}
 C {lab_pin.sym} 940 -240 0 1 {name=l80 lab=VDD}
-T {PU reference, PMOS unit} 960 -300 0 0 0.2 0.2 {}
+T {PU reference, one of
+two PMOS units} 960 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 -80 0 0 {name=xdo
 W=8
 L=20
@@ -1002,7 +1004,7 @@ C {lab_pin.sym} 2740 400 0 1 {name=l240 lab=VSS}
 T {clamp 1/4 takes IBIAS
 while NT is still down} 2760 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3000 -400 0 0 {name=xpufs
-W=3
+W=6
 L=1
 nf=1
 mult=1
@@ -1089,3 +1091,37 @@ N 3020 240 3040 240 {}
 C {lab_pin.sym} 3040 240 0 1 {name=l260 lab=VSS}
 T {injector lifts ND until
 the probe pulls sus low} 3060 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3000 400 0 0 {name=xpuf1
+W=6
+L=12
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=""
+}
+N 3020 370 3020 350 {}
+C {lab_pin.sym} 3020 350 0 1 {name=l261 lab=puf}
+N 3020 430 3020 450 {}
+C {lab_pin.sym} 3020 450 0 1 {name=l262 lab=VSS}
+N 2980 400 2960 400 {}
+C {lab_pin.sym} 2960 400 0 0 {name=l263 lab=IBIAS}
+N 3020 400 3040 400 {}
+C {lab_pin.sym} 3040 400 0 1 {name=l264 lab=VSS}
+T {second PU feeder unit} 3060 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3300 -400 0 0 {name=xpu1
+W=8
+L=20
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=""
+}
+N 3320 -430 3320 -450 {}
+C {lab_pin.sym} 3320 -450 0 1 {name=l265 lab=VDD}
+N 3320 -370 3320 -350 {}
+C {lab_pin.sym} 3320 -350 0 1 {name=l266 lab=PU}
+N 3280 -400 3260 -400 {}
+C {lab_pin.sym} 3260 -400 0 0 {name=l267 lab=PU}
+N 3320 -400 3340 -400 {}
+C {lab_pin.sym} 3340 -400 0 1 {name=l268 lab=VDD}
+T {second PU reference unit} 3360 -460 0 0 0.2 0.2 {}
