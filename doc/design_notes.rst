@@ -398,3 +398,19 @@ The two feeders stay in the cell. The two runs of ``trim`` draw different
 samples, because the netlist has two more devices, and a sigma from 20
 samples carries about 16 % of sampling error. At tt the figure is still
 0.03 mV over the 1.2 mV aim.
+
+Four PU units over the idle budget
+----------------------------------
+
+Four feeder units into four reference units, with the shared cascode stack
+at 12 um, brought the untrimmed offset sigma to 1.11 mV at tt (``trim``, 20
+samples, schematic). The line then carries 2 uA, and ``iq`` read 16.76 uA at
+tt against 16 uA, so the cell keeps two units.
+
+Four units at half current each, as two series pairs in parallel on both
+sides, keep the line at 0.5 uA. A series pair is not an exact copy of one
+unit of twice the length, and the PMOS sources, which are single units,
+copied the reference with a ratio error that moved the zone centre at mid
+code to -2.28 mV at tt, -5.12 mV at ss_cold and +1.51 mV at ff_hot (DC,
+nominal devices, OUT forced at mid range). The series arrangement was not
+taken further.
