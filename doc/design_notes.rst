@@ -414,3 +414,93 @@ copied the reference with a ratio error that moved the zone centre at mid
 code to -2.28 mV at tt, -5.12 mV at ss_cold and +1.51 mV at ff_hot (DC,
 nominal devices, OUT forced at mid range). The series arrangement was not
 taken further.
+
+Zone centre below zero at mid code
+----------------------------------
+
+``trimdac`` put the zone centre at mid code at -0.57, -0.67 and -0.55 mV at
+tt, ss_cold and ff_hot (schematic, two-unit PU line), against the 0.3 mV
+that the error budget after trim assumes. A DC deck with nominal devices
+read every branch current into GP and DX at the two edges. The table gives
+each term, converted to millivolts with the step of each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cause (DC, nominal devices)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - PMOS sources and DAC copy into GP at 0.6 to 1.0 V of VSD, against
+       1.1 to 1.4 V in the reference diodes, about 0.9 units short
+     - -0.39 mV
+     - -0.32 mV
+     - -0.52 mV
+   * - DAC current short at mid code, bit 5 units 50 mV of VDS below the
+       DAC diode behind a single cascode pair
+     - -0.11 mV
+     - -0.17 mV
+     - -0.03 mV
+   * - Unequal standing currents at the two edges for 1 uA of output
+     - -0.08 mV
+     - -0.15 mV
+     - -0.03 mV
+   * - Rest
+     - +0.01 mV
+     - -0.03 mV
+     - +0.05 mV
+
+The first term is nearly a fixed count, while the second and third grow at
+ss_cold, so no single count centres all three corners. Removing one of the
+two DAC sinks from GP gave -0.17, -0.33 and -0.05 mV (DC), and together with
+the wider bit cascodes below -0.01, -0.17 and +0.09 mV. It also takes one
+unit of overlap from GP, and with it standing current. ``iq`` fell to
+14.61 uA at tt, and ``hold`` counted ten 100 nA pulses and 1.59 mV of ripple
+on 10 pF at ss_cold (schematic), so the sink stays.
+
+Two changes went into ``colbuf_trimdac``. Bits 4 and 5 now carry two and
+four cascode pairs, one for every eight units like bit 3, which removes the
+second term. The fixed part of the DAC gained a half unit, two DAC units in
+series, which moves both edges by half a unit. That takes half a unit of
+overlap from GP and gives it to GN, so the standing current stays. A series
+pair is not an exact half, but its error is a small part of half a unit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (schematic)
+     - Bench and corner
+     - Before
+     - After
+   * - Zone centre at mid code
+     - ``trimdac``, tt, ss_cold, ff_hot
+     - -0.57, -0.67, -0.55 mV
+     - +0.05, -0.16, +0.18 mV
+   * - Trim step
+     - ``trimdac``, tt, ss_cold, ff_hot
+     - 0.73 to 0.96, 0.54 to 0.76, 0.96 to 1.20 mV
+     - 0.86 to 0.96, 0.67 to 0.76, 1.07 to 1.20 mV
+   * - Quiescent current
+     - ``iq``, tt
+     - 15.80 uA
+     - 15.82 uA
+   * - Settling
+     - ``step``, ff_hot
+     - 2.82 us
+     - 2.80 us
+   * - Hold ripple, 10 pF and line
+     - ``hold``, ss_cold
+     - 0.007 and 0.027 mV, no pulse
+     - 0.006 and 0.028 mV, no pulse
+   * - Misses after the supply ramp
+     - ``function``, tt, ss_cold, ff_hot
+     - 0
+     - 0
+   * - Untrimmed offset sigma, 20 samples
+     - ``trim``, tt
+     - 1.23 mV
+     - 1.22 mV
+
+``hold`` at tt and ff_hot and ``hold_narrow`` at all three corners count no
+pulse either. The smallest step at ss_cold grew because bit 5 now carries
+its full weight against bits 0 to 4.

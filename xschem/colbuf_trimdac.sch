@@ -118,8 +118,9 @@ N -20 400 -40 400 {}
 C {lab_pin.sym} -40 400 0 0 {name=l23 lab=ND}
 N 20 400 40 400 {}
 C {lab_pin.sym} 40 400 0 1 {name=l24 lab=VSS}
-T {five fixed units: mid code
-gives 37, which centres the zone} 60 340 0 0 0.2 0.2 {}
+T {five and a half fixed units,
+so mid code gives 37.5
+and centres the zone} 60 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 -400 0 0 {name=xf1
 W=6
 L=12
@@ -234,8 +235,9 @@ N 580 -400 560 -400 {}
 C {lab_pin.sym} 560 -400 0 0 {name=l51 lab=NT}
 N 620 -400 640 -400 {}
 C {lab_pin.sym} 640 -400 0 1 {name=l52 lab=VSS}
-T {two cascodes a bit,
-each drop under 3 V} 660 -460 0 0 0.2 0.2 {}
+T {two cascodes a bit, each drop
+under 3 V, one pair for every
+eight units of bits 3 to 5} 660 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 -240 0 0 {name=xu0[0]
 W=6
 L=12
@@ -637,7 +639,7 @@ N 1780 -240 1760 -240 {}
 C {lab_pin.sym} 1760 -240 0 0 {name=l151 lab=T4}
 N 1820 -240 1840 -240 {}
 C {lab_pin.sym} 1840 -240 0 1 {name=l152 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 -80 0 0 {name=xk4
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 -80 0 0 {name=xk4[0]
 W=0.75
 L=1
 nf=1
@@ -653,7 +655,7 @@ N 1780 -80 1760 -80 {}
 C {lab_pin.sym} 1760 -80 0 0 {name=l155 lab=PC}
 N 1820 -80 1840 -80 {}
 C {lab_pin.sym} 1840 -80 0 1 {name=l156 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 80 0 0 {name=xc4
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 80 0 0 {name=xc4[0]
 W=0.75
 L=1
 nf=1
@@ -941,7 +943,7 @@ N 2680 -80 2660 -80 {}
 C {lab_pin.sym} 2660 -80 0 0 {name=l227 lab=T5}
 N 2720 -80 2740 -80 {}
 C {lab_pin.sym} 2740 -80 0 1 {name=l228 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2700 80 0 0 {name=xk5
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2700 80 0 0 {name=xk5[0]
 W=0.75
 L=1
 nf=1
@@ -957,7 +959,7 @@ N 2680 80 2660 80 {}
 C {lab_pin.sym} 2660 80 0 0 {name=l231 lab=PC}
 N 2720 80 2740 80 {}
 C {lab_pin.sym} 2740 80 0 1 {name=l232 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2700 240 0 0 {name=xc5
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2700 240 0 0 {name=xc5[0]
 W=0.75
 L=1
 nf=1
@@ -1485,3 +1487,165 @@ N 4480 -400 4460 -400 {}
 C {lab_pin.sym} 4460 -400 0 0 {name=l363 lab=ND}
 N 4520 -400 4540 -400 {}
 C {lab_pin.sym} 4540 -400 0 1 {name=l364 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4500 -240 0 0 {name=xk5[1]
+W=0.75
+L=1
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=""
+}
+N 4520 -270 4520 -290 {}
+C {lab_pin.sym} 4520 -290 0 1 {name=l365 lab=w5}
+N 4520 -210 4520 -190 {}
+C {lab_pin.sym} 4520 -190 0 1 {name=l366 lab=c5}
+N 4480 -240 4460 -240 {}
+C {lab_pin.sym} 4460 -240 0 0 {name=l367 lab=PC}
+N 4520 -240 4540 -240 {}
+C {lab_pin.sym} 4540 -240 0 1 {name=l368 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4500 -80 0 0 {name=xc5[1]
+W=0.75
+L=1
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=""
+}
+N 4520 -110 4520 -130 {}
+C {lab_pin.sym} 4520 -130 0 1 {name=l369 lab=c5}
+N 4520 -50 4520 -30 {}
+C {lab_pin.sym} 4520 -30 0 1 {name=l370 lab=s5}
+N 4480 -80 4460 -80 {}
+C {lab_pin.sym} 4460 -80 0 0 {name=l371 lab=NT}
+N 4520 -80 4540 -80 {}
+C {lab_pin.sym} 4540 -80 0 1 {name=l372 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4500 80 0 0 {name=xk5[2]
+W=0.75
+L=1
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=""
+}
+N 4520 50 4520 30 {}
+C {lab_pin.sym} 4520 30 0 1 {name=l373 lab=w5}
+N 4520 110 4520 130 {}
+C {lab_pin.sym} 4520 130 0 1 {name=l374 lab=c5}
+N 4480 80 4460 80 {}
+C {lab_pin.sym} 4460 80 0 0 {name=l375 lab=PC}
+N 4520 80 4540 80 {}
+C {lab_pin.sym} 4540 80 0 1 {name=l376 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4500 240 0 0 {name=xc5[2]
+W=0.75
+L=1
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=""
+}
+N 4520 210 4520 190 {}
+C {lab_pin.sym} 4520 190 0 1 {name=l377 lab=c5}
+N 4520 270 4520 290 {}
+C {lab_pin.sym} 4520 290 0 1 {name=l378 lab=s5}
+N 4480 240 4460 240 {}
+C {lab_pin.sym} 4460 240 0 0 {name=l379 lab=NT}
+N 4520 240 4540 240 {}
+C {lab_pin.sym} 4540 240 0 1 {name=l380 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4500 400 0 0 {name=xk5[3]
+W=0.75
+L=1
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=""
+}
+N 4520 370 4520 350 {}
+C {lab_pin.sym} 4520 350 0 1 {name=l381 lab=w5}
+N 4520 430 4520 450 {}
+C {lab_pin.sym} 4520 450 0 1 {name=l382 lab=c5}
+N 4480 400 4460 400 {}
+C {lab_pin.sym} 4460 400 0 0 {name=l383 lab=PC}
+N 4520 400 4540 400 {}
+C {lab_pin.sym} 4540 400 0 1 {name=l384 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4800 -400 0 0 {name=xc5[3]
+W=0.75
+L=1
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=""
+}
+N 4820 -430 4820 -450 {}
+C {lab_pin.sym} 4820 -450 0 1 {name=l385 lab=c5}
+N 4820 -370 4820 -350 {}
+C {lab_pin.sym} 4820 -350 0 1 {name=l386 lab=s5}
+N 4780 -400 4760 -400 {}
+C {lab_pin.sym} 4760 -400 0 0 {name=l387 lab=NT}
+N 4820 -400 4840 -400 {}
+C {lab_pin.sym} 4840 -400 0 1 {name=l388 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4800 -240 0 0 {name=xk4[1]
+W=0.75
+L=1
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=""
+}
+N 4820 -270 4820 -290 {}
+C {lab_pin.sym} 4820 -290 0 1 {name=l389 lab=w4}
+N 4820 -210 4820 -190 {}
+C {lab_pin.sym} 4820 -190 0 1 {name=l390 lab=c4}
+N 4780 -240 4760 -240 {}
+C {lab_pin.sym} 4760 -240 0 0 {name=l391 lab=PC}
+N 4820 -240 4840 -240 {}
+C {lab_pin.sym} 4840 -240 0 1 {name=l392 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4800 -80 0 0 {name=xc4[1]
+W=0.75
+L=1
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=""
+}
+N 4820 -110 4820 -130 {}
+C {lab_pin.sym} 4820 -130 0 1 {name=l393 lab=c4}
+N 4820 -50 4820 -30 {}
+C {lab_pin.sym} 4820 -30 0 1 {name=l394 lab=s4}
+N 4780 -80 4760 -80 {}
+C {lab_pin.sym} 4760 -80 0 0 {name=l395 lab=NT}
+N 4820 -80 4840 -80 {}
+C {lab_pin.sym} 4840 -80 0 1 {name=l396 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 5100 -400 0 0 {name=xh0
+W=6
+L=12
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=""
+}
+N 5120 -430 5120 -450 {}
+C {lab_pin.sym} 5120 -450 0 1 {name=l397 lab=f0}
+N 5120 -370 5120 -350 {}
+C {lab_pin.sym} 5120 -350 0 1 {name=l398 lab=fh}
+N 5080 -400 5060 -400 {}
+C {lab_pin.sym} 5060 -400 0 0 {name=l399 lab=ND}
+N 5120 -400 5140 -400 {}
+C {lab_pin.sym} 5140 -400 0 1 {name=l400 lab=VSS}
+T {half unit, two DAC
+units in series} 5160 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 5100 -240 0 0 {name=xh1
+W=6
+L=12
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=""
+}
+N 5120 -270 5120 -290 {}
+C {lab_pin.sym} 5120 -290 0 1 {name=l401 lab=fh}
+N 5120 -210 5120 -190 {}
+C {lab_pin.sym} 5120 -190 0 1 {name=l402 lab=VSS}
+N 5080 -240 5060 -240 {}
+C {lab_pin.sym} 5060 -240 0 0 {name=l403 lab=ND}
+N 5120 -240 5140 -240 {}
+C {lab_pin.sym} 5140 -240 0 1 {name=l404 lab=VSS}
