@@ -21,7 +21,7 @@ Signal path
                                                                         |
    GP: MPD (and its shunt) --> MP ---+                                  |
    DX --fold cascode--> GN: 2U sink, MND (and its shunt) --> MN ---+--> OUT
-   TRIM[5:0] -> [colbuf_trimdac] I_D = (5.5 + code) Iu into GP and DX
+   TRIM[5:0] -> [colbuf_trimdac] I_D = (5 + code) Iu into GP and DX
 
 ``colbuf_cmpp`` is the node GP. The PMOS sources push 2U plus the DAC current
 I_D into GP, two DAC units pull 2 Iu out, and M1a pulls its quarter out. When IN rises above OUT by more
@@ -36,21 +36,21 @@ With U = 0.5 uA and the DAC unit Iu = U/36 (13.9 nA), one quarter carries
 
 .. code-block:: text
 
-   upper edge:  I(M1a) = 2U + I_D - 2 Iu   = 72 + 5.5 + code - 2    (107.5 at mid code)
-   lower edge:  I(M1b) = 4U + I_D - 2U     = 144 + 5.5 + code - 72  (109.5 at mid code)
+   upper edge:  I(M1a) = 2U + I_D - 2 Iu   = 72 + 5 + code - 2    (107 at mid code)
+   lower edge:  I(M1b) = 4U + I_D - 2U     = 144 + 5 + code - 72  (109 at mid code)
 
-The counts are not symmetric on purpose. The PMOS sources and the DAC copy
-into GP run at 0.6 to 1.0 V of VSD, against 1.1 to 1.4 V for the reference
-diodes and the sources into DX, and channel-length modulation leaves GP about
-0.9 units short at every corner. At mid code both edges therefore sit about
-one and a half units inside the balance current, the zone overlaps by that
-much on each side, and each comparator node carries a standing current of one
-to two Iu. The half unit is two DAC units in series in the fixed part of the
-DAC. Every other term is a count of one unit geometry: NMOS units of W/L 6/12
-for the tail, the sinks, the reference and the DAC, and PMOS units of W/L 8/20
-for every source, each mirrored from a diode of the same unit. The zone centre
-at mid code is therefore a ratio of counts and does not move with
-temperature. ``trimdac`` prints it as ``centre_mv``.
+At mid code both edges sit inside the balance current, so the zone overlaps
+on each side and each comparator node carries a standing current. Every term
+is a count of one unit geometry: NMOS units of W/L 6/12 for the tail, the
+sinks, the reference and the DAC, and PMOS units of W/L 8/20 for every
+source, each mirrored from a diode of the same unit. The zone centre at mid
+code is therefore a ratio of counts and moves little with temperature.
+``trimdac`` prints it as ``centre_mv``. It sits 0.4 to 0.5 mV below zero,
+because the PMOS sources and the DAC copy into GP run at 0.6 to 1.0 V of VSD,
+against 1.1 to 1.4 V for the reference diodes and the sources into DX.
+Channel-length modulation leaves GP about 0.9 units short at every corner, so
+the upper edge sits about two units inside the balance current and the lower
+edge one.
 
 One code moves both edges together by 2 Iu / gm1, where gm1 is the
 transconductance of one quarter (about 20 /V times 1.5 uA at tt). One PMOS

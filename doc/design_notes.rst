@@ -397,7 +397,8 @@ and moved the zone centre by about -0.2 mV (DC, nominal devices).
 The two feeders stay in the cell. The two runs of ``trim`` draw different
 samples, because the netlist has two more devices, and a sigma from 20
 samples carries about 16 % of sampling error. At tt the figure is still
-0.03 mV over the 1.2 mV aim.
+0.03 mV over the 1.2 mV aim. On the extracted layout ``step`` at ff_hot
+(``colbuf_core``) reads 3.00 us, as before.
 
 Four PU units over the idle budget
 ----------------------------------
@@ -450,57 +451,81 @@ each term, converted to millivolts with the step of each corner.
      - -0.03 mV
      - +0.05 mV
 
-The first term is nearly a fixed count, while the second and third grow at
-ss_cold, so no single count centres all three corners. Removing one of the
-two DAC sinks from GP gave -0.17, -0.33 and -0.05 mV (DC), and together with
-the wider bit cascodes below -0.01, -0.17 and +0.09 mV. It also takes one
-unit of overlap from GP, and with it standing current. ``iq`` fell to
-14.61 uA at tt, and ``hold`` counted ten 100 nA pulses and 1.59 mV of ripple
-on 10 pF at ss_cold (schematic), so the sink stays.
+The first term is nearly a fixed count of units, while the second and third
+grow at ss_cold, so no single count centres all three corners. Three changes
+were simulated.
 
-Two changes went into ``colbuf_trimdac``. Bits 4 and 5 now carry two and
-four cascode pairs, one for every eight units like bit 3, which removes the
-second term. The fixed part of the DAC gained a half unit, two DAC units in
-series, which moves both edges by half a unit. That takes half a unit of
-overlap from GP and gives it to GN, so the standing current stays. A series
-pair is not an exact half, but its error is a small part of half a unit.
+Bits 4 and 5 of the DAC now carry two and four cascode pairs, one for every
+eight units like bit 3, which removes the second term. This change stays in
+``colbuf_trimdac``, and the smallest step at ss_cold grew because bit 5 now
+carries its full weight against bits 0 to 4.
+
+Removing one of the two DAC sinks from GP gave -0.17, -0.33 and -0.05 mV
+(DC), and together with the wider bit cascodes -0.01, -0.17 and +0.09 mV. It
+also takes one unit of overlap from GP, and with it standing current.
+``iq`` fell to 14.61 uA at tt, and ``hold`` counted ten 100 nA pulses and
+1.59 mV of ripple on 10 pF at ss_cold (schematic), so the sink stays.
+
+A half unit in the fixed part of the DAC, two DAC units in series, moves both
+edges by half a unit. It takes half a unit of overlap from GP and gives it to
+GN, so the standing current stays, and with the wider bit cascodes it meets
+the 0.3 mV at every corner on the schematic. On the extracted layout the
+rising ``step`` at ff_hot then settled in 3.26 us (``colbuf_core``), where it
+had taken 2.83 us without it. The far end undershoots after the overshoot and comes
+back to about -2 mV, since the error at VDD - 0.5 V includes the output
+devices' channel-length modulation. Moving the centre at ff_hot from -0.55
+to +0.18 mV moved that rest from -1.2 to -2.0 mV, and the undershoot reached
+-5.06 mV at 8.25 us, past the 5 mV band (hand-run deck on the extracted
+netlist). The half unit alone put the centre at -0.11, -0.32
+and +0.03 mV (DC) and the extracted settling at ff_hot at 3.23 us. The
+half unit is not in the cell.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure (schematic)
+   * - Figure (schematic unless marked)
      - Bench and corner
      - Before
-     - After
+     - Bit cascodes (kept)
+     - Bit cascodes and half unit
    * - Zone centre at mid code
      - ``trimdac``, tt, ss_cold, ff_hot
      - -0.57, -0.67, -0.55 mV
+     - -0.41, -0.50, -0.40 mV
      - +0.05, -0.16, +0.18 mV
    * - Trim step
      - ``trimdac``, tt, ss_cold, ff_hot
      - 0.73 to 0.96, 0.54 to 0.76, 0.96 to 1.20 mV
      - 0.86 to 0.96, 0.67 to 0.76, 1.07 to 1.20 mV
+     - 0.86 to 0.96, 0.67 to 0.76, 1.07 to 1.20 mV
    * - Quiescent current
      - ``iq``, tt
      - 15.80 uA
+     - 15.81 uA
      - 15.82 uA
    * - Settling
      - ``step``, ff_hot
      - 2.82 us
+     - 2.82 us
      - 2.80 us
+   * - Settling, extracted
+     - ``step`` in ``colbuf_core``, tt, ss_cold, ff_hot
+     - 3.00 us at ff_hot
+     - 2.82, 2.92, 3.00 us
+     - 2.81, 2.89, 3.26 us
    * - Hold ripple, 10 pF and line
      - ``hold``, ss_cold
      - 0.007 and 0.027 mV, no pulse
+     - 0.006 and 0.028 mV, no pulse
      - 0.006 and 0.028 mV, no pulse
    * - Misses after the supply ramp
      - ``function``, tt, ss_cold, ff_hot
      - 0
      - 0
-   * - Untrimmed offset sigma, 20 samples
-     - ``trim``, tt
-     - 1.23 mV
-     - 1.22 mV
+     - 0
 
-``hold`` at tt and ff_hot and ``hold_narrow`` at all three corners count no
-pulse either. The smallest step at ss_cold grew because bit 5 now carries
-its full weight against bits 0 to 4.
+With the bit cascodes ``hold`` at tt and ff_hot and ``hold_narrow`` at
+ss_cold count no pulse either. The centre stays open. The extracted settling
+at ff_hot holds the 3 us by less than 4 ns. It passed with the centre at
+ff_hot at -0.55 and -0.40 mV and failed with it at +0.03 and +0.18 mV, so the
+centre cannot be closed at ff_hot before that settling has more margin.

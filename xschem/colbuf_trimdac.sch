@@ -118,9 +118,8 @@ N -20 400 -40 400 {}
 C {lab_pin.sym} -40 400 0 0 {name=l23 lab=ND}
 N 20 400 40 400 {}
 C {lab_pin.sym} 40 400 0 1 {name=l24 lab=VSS}
-T {five and a half fixed units,
-so mid code gives 37.5
-and centres the zone} 60 340 0 0 0.2 0.2 {}
+T {five fixed units, so
+mid code gives 37} 60 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 -400 0 0 {name=xf1
 W=6
 L=12
@@ -1615,37 +1614,3 @@ N 4780 -80 4760 -80 {}
 C {lab_pin.sym} 4760 -80 0 0 {name=l395 lab=NT}
 N 4820 -80 4840 -80 {}
 C {lab_pin.sym} 4840 -80 0 1 {name=l396 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 5100 -400 0 0 {name=xh0
-W=6
-L=12
-nf=1
-mult=1
-model=nfet_g5v0d10v5
-spiceprefix=""
-}
-N 5120 -430 5120 -450 {}
-C {lab_pin.sym} 5120 -450 0 1 {name=l397 lab=f0}
-N 5120 -370 5120 -350 {}
-C {lab_pin.sym} 5120 -350 0 1 {name=l398 lab=fh}
-N 5080 -400 5060 -400 {}
-C {lab_pin.sym} 5060 -400 0 0 {name=l399 lab=ND}
-N 5120 -400 5140 -400 {}
-C {lab_pin.sym} 5140 -400 0 1 {name=l400 lab=VSS}
-T {half unit, two DAC
-units in series} 5160 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 5100 -240 0 0 {name=xh1
-W=6
-L=12
-nf=1
-mult=1
-model=nfet_g5v0d10v5
-spiceprefix=""
-}
-N 5120 -270 5120 -290 {}
-C {lab_pin.sym} 5120 -290 0 1 {name=l401 lab=fh}
-N 5120 -210 5120 -190 {}
-C {lab_pin.sym} 5120 -190 0 1 {name=l402 lab=VSS}
-N 5080 -240 5060 -240 {}
-C {lab_pin.sym} 5060 -240 0 0 {name=l403 lab=ND}
-N 5120 -240 5140 -240 {}
-C {lab_pin.sym} 5140 -240 0 1 {name=l404 lab=VSS}
