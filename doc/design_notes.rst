@@ -523,6 +523,11 @@ half unit is not in the cell.
      - 0
      - 0
      - 0
+   * - Untrimmed offset sigma, 20 samples
+     - ``trim``, tt
+     - 1.23 mV
+     - 1.25 mV
+     - 1.22 mV
 
 With the bit cascodes ``hold`` at tt and ff_hot and ``hold_narrow`` at
 ss_cold count no pulse either. The centre stays open. The extracted settling
