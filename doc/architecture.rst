@@ -39,13 +39,18 @@ With U = 0.5 uA and the DAC unit Iu = U/36 (13.9 nA), one quarter carries
    upper edge:  I(M1a) = 2U + I_D - 2 Iu   = 72 + 5 + code - 2    (107 at mid code)
    lower edge:  I(M1b) = 4U + I_D - 2U     = 144 + 5 + code - 72  (109 at mid code)
 
-At mid code both edges sit one unit inside the balance current, so the zone
-overlaps by one unit on each side and each comparator node carries a standing
-current of about Iu. Every term is a count of one unit geometry: NMOS units
-of W/L 6/12 for the tail, the sinks, the reference and the DAC, and PMOS units
-of W/L 8/20 for every source, each mirrored from a diode of the same unit. The
-zone centre at mid code is therefore a ratio of counts and does not move with
-temperature. ``trimdac`` prints it as ``centre_mv``.
+At mid code both edges sit inside the balance current, so the zone overlaps
+on each side and each comparator node carries a standing current. Every term
+is a count of one unit geometry: NMOS units of W/L 6/12 for the tail, the
+sinks, the reference and the DAC, and PMOS units of W/L 8/20 for every
+source, each mirrored from a diode of the same unit. The zone centre at mid
+code is therefore a ratio of counts and moves little with temperature.
+``trimdac`` prints it as ``centre_mv``. It sits 0.4 to 0.5 mV below zero,
+because the PMOS sources and the DAC copy into GP run at 0.6 to 1.0 V of VSD,
+against 1.1 to 1.4 V for the reference diodes and the sources into DX.
+Channel-length modulation leaves GP about 0.9 units short at every corner, so
+the upper edge sits about two units inside the balance current and the lower
+edge one.
 
 One code moves both edges together by 2 Iu / gm1, where gm1 is the
 transconductance of one quarter (about 20 /V times 1.5 uA at tt). One PMOS
@@ -96,7 +101,11 @@ which is where the drops are small anyway. Each cascode then sees less than
 each DAC bit carry an upper cascode gated by PC for the same reason. The tail
 cascode gate NT comes from a diode that puts the tail units near 0.3 V of VDS.
 Other NMOS cascodes use NT with a width of 3 um per unit, the same density as
-the tail cascode, so every NMOS unit runs at the tail's VDS.
+the tail cascode, so every NMOS unit runs at the tail's VDS. The DAC diode has
+3 um for its 36 units, and bits 3 to 5 of the DAC carry one cascode pair of
+0.75 um for every eight units, so the large bits run at the diode's VDS. With
+one pair for bit 5 its units sat 50 mV below the diode, and the DAC current at
+mid code was 0.4 % short at tt.
 
 Damping and standing current
 ----------------------------
@@ -140,17 +149,21 @@ Budgets
      - 1.0 uA
    * - DAC current (diode and two copies, the copies are part of the tail path)
      - 0.5 uA
-   * - bias lines PW, NT, PC, PU, the DAC diode and the two followers
-     - 3.5 uA
+   * - bias lines PW, NT, PC, PU (two units), the DAC diode and the two followers
+     - 4.0 uA
    * - standing current in MP and MN, nominal
      - about 1 uA
    * - total (specification 16 uA, stretch 10 uA)
-     - about 14 uA
+     - about 14.5 uA
 
 The matching figures are given by the ``trim`` run with its 20 samples a
 corner. Every random term is a current-ratio error of a unit array or the
-threshold of one pair quarter. The single-unit feeder of the PU line sets the
-PMOS source currents of the whole part and adds to the untrimmed offset. Its
-error moves the two edges by different amounts (72 and 144 units of current),
-so it also changes the overlap, and with it the standing current and the
-idle current of the part.
+threshold of one pair quarter. The PU line sets the PMOS source currents of
+the whole part, and through the DAC diode the DAC current, so its error moves
+the two edges by different amounts (107 and 181 units of current). It
+therefore adds to the untrimmed offset and changes the overlap, and with it
+the standing current and the idle current of the part. The line is built from
+two feeder units and two PMOS reference units, which halves the variance of
+its error for 0.5 uA more supply current. The two feeders share one cascode
+stack of 6 um, which has the geometry of the reference cascode and puts the
+feeders at the reference's drain voltage.

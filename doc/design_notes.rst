@@ -360,3 +360,207 @@ from the edges that the four runs print. At tt on the schematic it reads
 steps of 0.729 and 0.965 mV, a half-range of 27.8 mV and a centre of
 -0.68 mV, the figures of the single walk to the digits that they were
 recorded with.
+
+PU line from one feeder unit
+----------------------------
+
+``trim`` found an untrimmed offset sigma of 1.84 mV at tt (20 samples,
+schematic) against the 1.2 mV that the error budget after trim assumes. A
+sensitivity run of every device at tt put 1.43 mV of zone centre on one
+threshold sigma of the single PU feeder unit and 0.91 mV on the PU reference
+diode, together about 1.7 mV. The PU current sets every PMOS source into GP
+and DX and, through the DAC diode, the DAC current, so a PU error moves the
+two edges by 107 and 181 units.
+
+The PU line is now two NMOS feeder units from IBIAS into two PMOS reference
+units, all of the unit geometry, and carries 1 uA. The feeders share one
+cascode stack twice as wide as before. Its lower cascode then has the
+geometry and current of the reference cascode, so the feeders sit at the
+reference's drain voltage. The single 3 um cascode had put the feeder 10 mV
+below it at ss_cold, where the feeder carried 0.2 % less than a tail unit
+and moved the zone centre by about -0.2 mV (DC, nominal devices).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (schematic)
+     - Bench and corner
+     - One feeder unit
+     - Two feeder units
+   * - Untrimmed offset sigma, 20 samples
+     - ``trim``, tt
+     - 1.84 mV
+     - 1.23 mV
+   * - Untrimmed offset sigma, 20 samples
+     - ``trim``, ss_cold and ff_hot
+     - not run
+     - 1.21 and 1.24 mV
+   * - Idle current of the trimmed samples
+     - ``trim``, tt
+     - 12.4 to 21.5 uA
+     - 13.0 to 18.8 uA
+   * - Quiescent current
+     - ``iq``, tt
+     - 15.2 uA
+     - 15.80 uA
+   * - Settling
+     - ``step``, ff_hot
+     - 2.86 us
+     - 2.82 us
+   * - Hold ripple, 10 pF and line
+     - ``hold``, ss_cold
+     - met
+     - 0.007 and 0.027 mV, no pulse
+   * - Misses after the supply ramp
+     - ``function``, tt, ss_cold, ff_hot
+     - 0
+     - 0
+   * - Zone centre at mid code
+     - ``trimdac``, tt, ss_cold, ff_hot
+     - -0.68, -0.84, -0.60 mV
+     - -0.57, -0.67, -0.55 mV
+   * - Trim step
+     - ``trimdac``, tt, ss_cold, ff_hot
+     - met
+     - 0.73 to 0.96, 0.54 to 0.76, 0.96 to 1.20 mV
+
+The two feeders stay in the cell. The two runs of ``trim`` draw different
+samples, because the netlist has two more devices, and a sigma from 20
+samples carries about 16 % of sampling error. At tt the figure is still
+0.03 mV over the 1.2 mV aim. On the extracted layout ``step`` at ff_hot
+(``colbuf_core``) reads 3.00 us, as before.
+
+Four PU units over the idle budget
+----------------------------------
+
+Four feeder units into four reference units, with the shared cascode stack
+at 12 um, brought the untrimmed offset sigma to 1.11 mV at tt (``trim``, 20
+samples, schematic). The line then carries 2 uA, and ``iq`` read 16.76 uA at
+tt against 16 uA, so the cell keeps two units.
+
+Four units at half current each, as two series pairs in parallel on both
+sides, keep the line at 0.5 uA. A series pair is not an exact copy of one
+unit of twice the length, and the PMOS sources, which are single units,
+copied the reference with a ratio error that moved the zone centre at mid
+code to -2.28 mV at tt, -5.12 mV at ss_cold and +1.51 mV at ff_hot (DC,
+nominal devices, OUT forced at mid range). The series arrangement was not
+taken further.
+
+Zone centre below zero at mid code
+----------------------------------
+
+``trimdac`` put the zone centre at mid code at -0.57, -0.67 and -0.55 mV at
+tt, ss_cold and ff_hot (schematic, two-unit PU line), against the 0.3 mV
+that the error budget after trim assumes. A DC deck with nominal devices
+read every branch current into GP and DX at the two edges. The table gives
+each term, converted to millivolts with the step of each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cause (DC, nominal devices)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - PMOS sources and DAC copy into GP at 0.6 to 1.0 V of VSD, against
+       1.1 to 1.4 V in the reference diodes, about 0.9 units short
+     - -0.39 mV
+     - -0.32 mV
+     - -0.52 mV
+   * - DAC current short at mid code, bit 5 units 50 mV of VDS below the
+       DAC diode behind a single cascode pair
+     - -0.11 mV
+     - -0.17 mV
+     - -0.03 mV
+   * - Unequal standing currents at the two edges for 1 uA of output
+     - -0.08 mV
+     - -0.15 mV
+     - -0.03 mV
+   * - Rest
+     - +0.01 mV
+     - -0.03 mV
+     - +0.05 mV
+
+The first term is nearly a fixed count of units, while the second and third
+grow at ss_cold, so no single count centres all three corners. Three changes
+were simulated.
+
+Bits 4 and 5 of the DAC now carry two and four cascode pairs, one for every
+eight units like bit 3, which removes the second term. This change stays in
+``colbuf_trimdac``, and the smallest step at ss_cold grew because bit 5 now
+carries its full weight against bits 0 to 4.
+
+Removing one of the two DAC sinks from GP gave -0.17, -0.33 and -0.05 mV
+(DC), and together with the wider bit cascodes -0.01, -0.17 and +0.09 mV. It
+also takes one unit of overlap from GP, and with it standing current.
+``iq`` fell to 14.61 uA at tt, and ``hold`` counted ten 100 nA pulses and
+1.59 mV of ripple on 10 pF at ss_cold (schematic), so the sink stays.
+
+A half unit in the fixed part of the DAC, two DAC units in series, moves both
+edges by half a unit. It takes half a unit of overlap from GP and gives it to
+GN, so the standing current stays, and with the wider bit cascodes it meets
+the 0.3 mV at every corner on the schematic. On the extracted layout the
+rising ``step`` at ff_hot then settled in 3.26 us (``colbuf_core``), where it
+had taken 2.83 us without it. The far end undershoots after the overshoot and comes
+back to about -2 mV, since the error at VDD - 0.5 V includes the output
+devices' channel-length modulation. Moving the centre at ff_hot from -0.55
+to +0.18 mV moved that rest from -1.2 to -2.0 mV, and the undershoot reached
+-5.06 mV at 8.25 us, past the 5 mV band (hand-run deck on the extracted
+netlist). The half unit alone put the centre at -0.11, -0.32
+and +0.03 mV (DC) and the extracted settling at ff_hot at 3.23 us. The
+half unit is not in the cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (schematic unless marked)
+     - Bench and corner
+     - Before
+     - Bit cascodes (kept)
+     - Bit cascodes and half unit
+   * - Zone centre at mid code
+     - ``trimdac``, tt, ss_cold, ff_hot
+     - -0.57, -0.67, -0.55 mV
+     - -0.41, -0.50, -0.40 mV
+     - +0.05, -0.16, +0.18 mV
+   * - Trim step
+     - ``trimdac``, tt, ss_cold, ff_hot
+     - 0.73 to 0.96, 0.54 to 0.76, 0.96 to 1.20 mV
+     - 0.86 to 0.96, 0.67 to 0.76, 1.07 to 1.20 mV
+     - 0.86 to 0.96, 0.67 to 0.76, 1.07 to 1.20 mV
+   * - Quiescent current
+     - ``iq``, tt
+     - 15.80 uA
+     - 15.81 uA
+     - 15.82 uA
+   * - Settling
+     - ``step``, ff_hot
+     - 2.82 us
+     - 2.82 us
+     - 2.80 us
+   * - Settling, extracted
+     - ``step`` in ``colbuf_core``, tt, ss_cold, ff_hot
+     - 3.00 us at ff_hot
+     - 2.82, 2.92, 3.00 us
+     - 2.81, 2.89, 3.26 us
+   * - Hold ripple, 10 pF and line
+     - ``hold``, ss_cold
+     - 0.007 and 0.027 mV, no pulse
+     - 0.006 and 0.028 mV, no pulse
+     - 0.006 and 0.028 mV, no pulse
+   * - Misses after the supply ramp
+     - ``function``, tt, ss_cold, ff_hot
+     - 0
+     - 0
+     - 0
+   * - Untrimmed offset sigma, 20 samples
+     - ``trim``, tt
+     - 1.23 mV
+     - 1.25 mV
+     - 1.22 mV
+
+With the bit cascodes ``hold`` at tt and ff_hot and ``hold_narrow`` at
+ss_cold count no pulse either. The centre stays open. The extracted settling
+at ff_hot holds the 3 us by less than 4 ns. It passed with the centre at
+ff_hot at -0.55 and -0.40 mV and failed with it at +0.03 and +0.18 mV, so the
+centre cannot be closed at ff_hot before that settling has more margin.
