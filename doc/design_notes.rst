@@ -330,3 +330,91 @@ diode 20 times MPD and MND instead of 10 cut the nominal idle current from
 by 0.37 and 1.23 mV at ss_cold, with six 100 nA pulses at 30 times, and
 ``step`` slowed to 2.92 and 2.98 us at ff_hot. The standing current that MP
 and MN carry is what damps the hold, so the shunt stays at 10 times.
+
+Three-unit overlap with unit shunts
+-----------------------------------
+
+The idle current of a sample follows the overlap at its two comparator
+nodes, which mismatch moves by about two DAC units (sigma), while the
+nominal overlap was one unit on each side. The sinks of ``colbuf_cmpp`` went
+from two to six DAC units and the fixed DAC current from five to seven units,
+so each edge sits three units inside the balance current and the zone centre
+stays at mid code.
+
+An operating point at tt showed that the old shunt took only about half of
+its node's standing current, not the ten elevenths that its width suggests.
+The kit's narrow devices carry more current per micron, and a 4.2/1 PMOS
+diode carries only 1.35 times the current of a 0.42/1 one at the same gate
+voltage. The shunts are now 28 copies of MPD and 40 copies of MND on limiters
+of about ten DAC units, which drop 15 to 19 mV at the standing current. MP
+and MN carry about 1.7 uA at rest (tt). MPD and MND went to L = 1.5 and 3 um,
+which raises N_p to 571 and N_n to 357 and gives back the settling that the
+smaller share of the shunted diodes costs. With the old lengths ``step`` read
+2.97 us at ff_hot. One unit more of standing current at GP now raises the
+idle current by 0.4 uA at tt, against 1.3 uA before.
+
+The table gives the figures on the schematic before and after.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bench)
+     - Corner
+     - Before
+     - After
+   * - idle current (``iq``)
+     - tt
+     - 15.22 uA
+     - 14.21 uA
+   * - idle current of 20 trimmed samples (``trim``)
+     - tt
+     - 12.38 to 21.48 uA
+     - 13.39 to 15.57 uA
+   * - idle current of 20 trimmed samples (``trim``)
+     - ss_cold, ff_hot
+     - up to 20.78 and 21.84 uA
+     - up to 15.55 and 15.78 uA
+   * - static error after trim, worst sample (``trim``)
+     - tt, ss_cold, ff_hot
+     - 1.31, 1.33, 1.93 mV
+     - 1.73, 1.60, 3.01 mV
+   * - untrimmed offset sigma (``trim``)
+     - tt
+     - 1.84 mV
+     - 1.87 mV
+   * - settling, worse edge (``step``)
+     - tt, ss_cold, ff_hot
+     - 2.65, 2.69, 2.86 us
+     - 2.64, 2.18, 2.86 us
+   * - ripple, 10 pF and line (``hold``)
+     - ff_hot
+     - 0.066 and 0.227 mV
+     - 0.047 and 0.143 mV
+   * - ripple, 10 pF and line (``hold_narrow``)
+     - ff_hot
+     - 0.010 and 0.181 mV
+     - 0.010 and 0.098 mV
+   * - zone centre at mid code (``trimdac``)
+     - tt, ss_cold, ff_hot
+     - -0.68, -0.84, -0.60 mV
+     - -0.38, -0.17, -0.80 mV
+   * - trim step (``trimdac``)
+     - tt
+     - 0.73 to 0.96 mV
+     - 0.73 to 0.96 mV
+
+``hold`` and ``hold_narrow`` count no pulse at tt, ss_cold and ff_hot, and
+their ripple is no higher than before at any corner. ``function`` reads no miss
+at the three corners, with eight more unit gates and ten small limiter gates
+on the DAC line.
+
+Every sample now meets the idle current at tt. The cost is in the error after
+trim, which changes more with the level. Within one part it now spans up to
+2.9 mV from 1.5 V to 4.5 V at tt, against 2.1 mV before, and the worst
+static error at ff_hot rose from 1.93 to 3.01 mV. The rest point moves with
+the output level by the output devices' channel-length modulation, and the
+comparator nodes take up that change as a shift of their standing currents,
+so a larger overlap moves the input offset further. The overlap therefore
+trades the spread of the idle current against the error over the level
+range. The layout has not been redrawn with the new devices, so this circuit
+has no extracted figure yet.

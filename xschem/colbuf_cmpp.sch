@@ -76,9 +76,9 @@ N -20 80 -40 80 {}
 C {lab_pin.sym} -40 80 0 0 {name=l13 lab=PC}
 N 20 80 40 80 {}
 C {lab_pin.sym} 40 80 0 1 {name=l14 lab=VSS}
-T {two DAC units hold
-about one unit of
-standing current in MPD} 60 20 0 0 0.2 0.2 {}
+T {six DAC units hold
+about three units of
+standing current at GP} 60 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 240 0 0 {name=xgc
 W=0.75
 L=1
@@ -127,3 +127,67 @@ N 280 -400 260 -400 {}
 C {lab_pin.sym} 260 -400 0 0 {name=l25 lab=ND}
 N 320 -400 340 -400 {}
 C {lab_pin.sym} 340 -400 0 1 {name=l26 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 -240 0 0 {name=xg2
+W=6
+L=12
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=""
+}
+N 320 -270 320 -290 {}
+C {lab_pin.sym} 320 -290 0 1 {name=l27 lab=gps}
+N 320 -210 320 -190 {}
+C {lab_pin.sym} 320 -190 0 1 {name=l28 lab=VSS}
+N 280 -240 260 -240 {}
+C {lab_pin.sym} 260 -240 0 0 {name=l29 lab=ND}
+N 320 -240 340 -240 {}
+C {lab_pin.sym} 340 -240 0 1 {name=l30 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 -80 0 0 {name=xg3
+W=6
+L=12
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=""
+}
+N 320 -110 320 -130 {}
+C {lab_pin.sym} 320 -130 0 1 {name=l31 lab=gps}
+N 320 -50 320 -30 {}
+C {lab_pin.sym} 320 -30 0 1 {name=l32 lab=VSS}
+N 280 -80 260 -80 {}
+C {lab_pin.sym} 260 -80 0 0 {name=l33 lab=ND}
+N 320 -80 340 -80 {}
+C {lab_pin.sym} 340 -80 0 1 {name=l34 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 80 0 0 {name=xg4
+W=6
+L=12
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=""
+}
+N 320 50 320 30 {}
+C {lab_pin.sym} 320 30 0 1 {name=l35 lab=gps}
+N 320 110 320 130 {}
+C {lab_pin.sym} 320 130 0 1 {name=l36 lab=VSS}
+N 280 80 260 80 {}
+C {lab_pin.sym} 260 80 0 0 {name=l37 lab=ND}
+N 320 80 340 80 {}
+C {lab_pin.sym} 340 80 0 1 {name=l38 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 240 0 0 {name=xg5
+W=6
+L=12
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=""
+}
+N 320 210 320 190 {}
+C {lab_pin.sym} 320 190 0 1 {name=l39 lab=gps}
+N 320 270 320 290 {}
+C {lab_pin.sym} 320 290 0 1 {name=l40 lab=VSS}
+N 280 240 260 240 {}
+C {lab_pin.sym} 260 240 0 0 {name=l41 lab=ND}
+N 320 240 340 240 {}
+C {lab_pin.sym} 340 240 0 1 {name=l42 lab=VSS}

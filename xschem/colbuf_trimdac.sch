@@ -118,8 +118,8 @@ N -20 400 -40 400 {}
 C {lab_pin.sym} -40 400 0 0 {name=l23 lab=ND}
 N 20 400 40 400 {}
 C {lab_pin.sym} 40 400 0 1 {name=l24 lab=VSS}
-T {five fixed units: mid code
-gives 37, which centres the zone} 60 340 0 0 0.2 0.2 {}
+T {seven fixed units: mid code
+gives 39, which centres the zone} 60 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 -400 0 0 {name=xf1
 W=6
 L=12
@@ -1485,3 +1485,35 @@ N 4480 -400 4460 -400 {}
 C {lab_pin.sym} 4460 -400 0 0 {name=l363 lab=ND}
 N 4520 -400 4540 -400 {}
 C {lab_pin.sym} 4540 -400 0 1 {name=l364 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4800 -400 0 0 {name=xf5
+W=6
+L=12
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=""
+}
+N 4820 -430 4820 -450 {}
+C {lab_pin.sym} 4820 -450 0 1 {name=l365 lab=f0}
+N 4820 -370 4820 -350 {}
+C {lab_pin.sym} 4820 -350 0 1 {name=l366 lab=VSS}
+N 4780 -400 4760 -400 {}
+C {lab_pin.sym} 4760 -400 0 0 {name=l367 lab=ND}
+N 4820 -400 4840 -400 {}
+C {lab_pin.sym} 4840 -400 0 1 {name=l368 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4800 -240 0 0 {name=xf6
+W=6
+L=12
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=""
+}
+N 4820 -270 4820 -290 {}
+C {lab_pin.sym} 4820 -290 0 1 {name=l369 lab=f0}
+N 4820 -210 4820 -190 {}
+C {lab_pin.sym} 4820 -190 0 1 {name=l370 lab=VSS}
+N 4780 -240 4760 -240 {}
+C {lab_pin.sym} 4760 -240 0 0 {name=l371 lab=ND}
+N 4820 -240 4840 -240 {}
+C {lab_pin.sym} 4840 -240 0 1 {name=l372 lab=VSS}

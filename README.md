@@ -9,9 +9,9 @@ An NMOS pair split into four quarters compares IN with OUT. Each of two
 current comparators holds the drain current of one IN quarter against a fixed
 current built from unit devices, and switches a PMOS or an NMOS
 common-source output device through a diode mirror. Near balance both
-comparator nodes keep a standing current of about one DAC unit, so the output
-holds without a limit cycle, and a degenerated shunt beside each mirror diode
-keeps the output devices from copying most of it. A 6-bit current DAC moves
+comparator nodes keep a standing current of about three DAC units, so the
+output holds without a limit cycle, and a current-limited shunt of mirror
+diode copies keeps the output devices from copying most of it. A 6-bit current DAC moves
 both edges together to cancel the offset, and a production tester picks its
 code. The design is described in `doc/architecture.rst`.
 
@@ -21,7 +21,7 @@ code. The design is described in `doc/architecture.rst`.
  OUT --> [colbuf_input] M2a, M2b --cascodes--> VDD                      |
  [colbuf_cmpp] 2U into GP, damping 0.5 pF from OUT into KA             |
  [colbuf_cmpn] 4U into DX, fold into GN, 2U sink, damping into DX      |
- TRIM[5:0] --> [colbuf_trimdac] (5 + code) Iu into GP and into DX       |
+ TRIM[5:0] --> [colbuf_trimdac] (7 + code) Iu into GP and into DX       |
  [colbuf_output] MPD:MP on GP, MND:MN on GN ---> OUT --> column line ---+
 ```
 
@@ -47,23 +47,23 @@ cell is judged by `signoff/colbuf_core.toml`, which runs DRC, LVS and the
 
 | Row | Limit | tt | ss_cold (4.5 V, -40 C) | ff_hot (5.5 V, 105 C) | Bench, view |
 |---|---|---|---|---|---|
-| Quiescent current | at most 16 uA (stretch 10) | 15.2 uA | | | `iq`, schematic |
-| Quiescent current, every trimmed sample | at most 16 uA | 23.6 uA worst, 5 of 20 over | | | `trim`, schematic |
-| Settling, rising, far end, 5 mV | at most 3 us | 2.65 us | 2.46 us | 2.86 us | `step`, schematic |
-| Settling, falling | at most 3 us | 2.64 us | 2.68 us | 2.84 us | `step`, schematic |
+| Quiescent current | at most 16 uA (stretch 10) | 14.2 uA | | | `iq`, schematic |
+| Quiescent current, every trimmed sample | at most 16 uA | 15.57 uA worst, none over | | | `trim`, schematic |
+| Settling, rising, far end, 5 mV | at most 3 us | 2.38 us | 2.18 us | 2.59 us | `step`, schematic |
+| Settling, falling | at most 3 us | 2.64 us | 1.92 us | 2.86 us | `step`, schematic |
 | Settling, worse of both, drawn cell | at most 3 us | 2.827 us | 2.923 us | 2.998 us | `step`, extracted |
-| Static error after trim, worst of 20 | at most 4 mV | 1.57 mV | 0.98 mV | 1.98 mV | `trim`, schematic |
-| Untrimmed offset sigma | stretch, at most 3 mV | 1.52 mV | 1.47 mV | 1.58 mV | `trim`, schematic |
-| Hold ripple, 10 pF | at most 2 mV | 0.019 mV | 0.020 mV | 0.065 mV | `hold`, schematic |
-| Hold ripple, column line | at most 2 mV | 0.13 mV | 0.08 mV | 0.22 mV | `hold`, schematic |
-| Current pulses above 100 nA, 10 pF | none | 0 | 1 | 0 | `hold`, schematic |
+| Static error after trim, worst of 20 | at most 4 mV | 1.73 mV | 1.60 mV | 3.01 mV | `trim`, schematic |
+| Untrimmed offset sigma | stretch, at most 3 mV | 1.87 mV | 1.88 mV | 1.88 mV | `trim`, schematic |
+| Hold ripple, 10 pF | at most 2 mV | 0.012 mV | 0.005 mV | 0.047 mV | `hold`, schematic |
+| Hold ripple, column line | at most 2 mV | 0.071 mV | 0.039 mV | 0.143 mV | `hold`, schematic |
+| Current pulses above 100 nA, 10 pF | none | 0 | 0 | 0 | `hold`, schematic |
 | Current pulses above 100 nA, column line | none | 0 | 0 | 0 | `hold`, schematic |
-| Hold with the zone closed edge to edge | at most 2 mV, no pulse | not measured | | | `hold_narrow` |
-| Trim step, smallest | at least 0.5 mV | 0.729 mV | 0.542 mV | 0.960 mV | `trimdac`, schematic |
-| Trim step, largest | at most 1.5 mV | 0.965 mV | 0.760 mV | 1.200 mV | `trimdac`, schematic |
+| Hold with the zone closed edge to edge, worse load | at most 2 mV, no pulse | 0.039 mV, 0 | 0.020 mV, 0 | 0.098 mV, 0 | `hold_narrow`, schematic |
+| Trim step, smallest | at least 0.5 mV | 0.729 mV | 0.542 mV | 0.959 mV | `trimdac`, schematic |
+| Trim step, largest | at most 1.5 mV | 0.962 mV | 0.756 mV | 1.199 mV | `trimdac`, schematic |
 | Trim half-range, smaller | stretch, at least 12 mV | 27.8 mV | 21.8 mV | 34.6 mV | `trimdac`, schematic |
-| Zone centre at mid code | (design aim 0.3 mV) | -0.68 mV | -0.84 mV | -0.60 mV | `trimdac`, schematic |
-| Gray-level misses after a supply ramp | none | 0 | 2 | 1 | `function`, schematic |
+| Zone centre at mid code | (design aim 0.3 mV) | -0.38 mV | -0.17 mV | -0.80 mV | `trimdac`, schematic |
+| Gray-level misses after a supply ramp | none | 0 | 0 | 0 | `function`, schematic |
 | Model settling against transistors | at most 10 % | not built | | | `model` |
 
 The drawn cell has zero DRC errors (KLayout deck and Magic) and an LVS match
