@@ -130,7 +130,7 @@ current of a 0.42/1 one at the same gate voltage.
 A limiter in series with each shunt caps it near ten DAC units (0.14 uA), so
 the slewing current goes to MPD and MND. The PMOS limiter is five 2/5 devices
 on a line that two DAC units set through a sixth, and the NMOS limiter is ten
-1/2 devices gated by ND. Both run in weak inversion and drop only 15 to
+1/2 devices gated by ND. Both run near weak inversion and drop only 15 to
 19 mV at the standing current. Keep the limiter devices small: ten DAC units
 of W/L 6/12 in triode put about 0.8 pF on the shunt's source node, and the
 falling step then started about 0.1 us late.

@@ -416,5 +416,15 @@ the output level by the output devices' channel-length modulation, and the
 comparator nodes take up that change as a shift of their standing currents,
 so a larger overlap moves the input offset further. The overlap therefore
 trades the spread of the idle current against the error over the level
-range. The layout has not been redrawn with the new devices, so this circuit
-has no extracted figure yet.
+range.
+
+The layout script draws the 68 shunt copies as separate devices, and on the
+drawn cell GP carries 103 fF and GN 188 fF of wiring, against 42 and 22 fF
+before. ``step`` on the extracted netlist then reads 3.49, 3.45 and 3.55 us
+at tt, ss_cold and ff_hot (drawn-cell configuration), over the 3 us limit,
+while DRC and LVS stay clean. The same two capacitances added to the
+schematic give 3.55 us at ff_hot, and 45 fF on GP with 30 fF on GN give
+2.93 us, so the shunt copies must be drawn as one compact array on each node
+before this circuit can go into the drawn cell. The rising step of the
+earlier circuit is as sensitive: with 60 fF on both nodes it read 3.35 us at
+ff_hot on the schematic.

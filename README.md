@@ -51,7 +51,7 @@ cell is judged by `signoff/colbuf_core.toml`, which runs DRC, LVS and the
 | Quiescent current, every trimmed sample | at most 16 uA | 15.57 uA worst, none over | | | `trim`, schematic |
 | Settling, rising, far end, 5 mV | at most 3 us | 2.38 us | 2.18 us | 2.59 us | `step`, schematic |
 | Settling, falling | at most 3 us | 2.64 us | 1.92 us | 2.86 us | `step`, schematic |
-| Settling, worse of both, drawn cell | at most 3 us | 2.827 us | 2.923 us | 2.998 us | `step`, extracted |
+| Settling, worse of both, drawn cell | at most 3 us | 3.49 us (missed) | 3.45 us (missed) | 3.55 us (missed) | `step`, extracted |
 | Static error after trim, worst of 20 | at most 4 mV | 1.73 mV | 1.60 mV | 3.01 mV | `trim`, schematic |
 | Untrimmed offset sigma | stretch, at most 3 mV | 1.87 mV | 1.88 mV | 1.88 mV | `trim`, schematic |
 | Hold ripple, 10 pF | at most 2 mV | 0.012 mV | 0.005 mV | 0.047 mV | `hold`, schematic |
@@ -70,6 +70,11 @@ The drawn cell has zero DRC errors (KLayout deck and Magic) and an LVS match
 (`signoff run signoff/colbuf_core.toml`). Rows that are not met yet are
 listed, with their reasons, in `signoff/pending`, which CI prints at the end of
 every run.
+
+The drawn cell misses the settling row since the output stage gained its shunt
+copies, because the layout script draws the copies apart and puts 61 fF
+more wiring on GP and 166 fF more on GN. The design notes, section "Three-unit
+overlap with unit shunts", give the figures.
 
 ## Using the IP
 
