@@ -423,8 +423,9 @@ drawn cell GP carries 103 fF and GN 188 fF of wiring, against 42 and 22 fF
 before. ``step`` on the extracted netlist then reads 3.49, 3.45 and 3.55 us
 at tt, ss_cold and ff_hot (drawn-cell configuration), over the 3 us limit,
 while DRC and LVS stay clean. The same two capacitances added to the
-schematic give 3.55 us at ff_hot, and 45 fF on GP with 30 fF on GN give
-2.93 us, so the shunt copies must be drawn as one compact array on each node
-before this circuit can go into the drawn cell. The rising step of the
-earlier circuit is as sensitive: with 60 fF on both nodes it read 3.35 us at
-ff_hot on the schematic.
+schematic give 3.55 us at ff_hot, and 45 fF on GP with 30 fF on GN, beside
+the drawn cell's 73 fF on DX and 48 fF on KA, give 2.93 us. The shunt copies
+must therefore be drawn as one compact array on each node before this circuit
+can go into the drawn cell. The rising step of the earlier circuit is as
+sensitive: with 60 fF on both nodes and the same DX and KA wiring it read
+3.35 us at ff_hot on the schematic.
