@@ -21,36 +21,36 @@ Signal path
                                                                         |
    GP: MPD (and its shunt) --> MP ---+                                  |
    DX --fold cascode--> GN: 2U sink, MND (and its shunt) --> MN ---+--> OUT
-   TRIM[5:0] -> [colbuf_trimdac] I_D = (5 + code) Iu into GP and DX
+   TRIM[5:0] -> [colbuf_trimdac] I_D = (7 + code) Iu into GP and DX
 
 ``colbuf_cmpp`` is the node GP. The PMOS sources push 2U plus the DAC current
-I_D into GP, two DAC units pull 2 Iu out, and M1a pulls its quarter out. When IN rises above OUT by more
-than the upper edge, M1a wins, the excess flows through MPD, and MP sources
-N_p times that excess. ``colbuf_cmpn`` folds: DX receives 4U plus I_D, M1b
-takes its quarter, and the rest flows through a PMOS cascode into GN. When OUT
-rises above IN by more than the lower edge, that fold current exceeds the 2U
-sink, the excess flows through MND, and MN sinks N_n times it.
+I_D into GP, six DAC units pull 6 Iu out, and M1a pulls its quarter out. When
+IN rises above OUT by more than the upper edge, M1a wins, the excess flows
+through MPD, and MP sources N_p times that excess. ``colbuf_cmpn`` folds: DX
+receives 4U plus I_D, M1b takes its quarter, and the rest flows through a
+PMOS cascode into GN. When OUT rises above IN by more than the lower edge,
+that fold current exceeds the 2U sink, the excess flows through MND, and MN
+sinks N_n times it.
 
 With U = 0.5 uA and the DAC unit Iu = U/36 (13.9 nA), one quarter carries
 3U = 108 Iu at balance, and the two edges are at
 
 .. code-block:: text
 
-   upper edge:  I(M1a) = 2U + I_D - 2 Iu   = 72 + 5 + code - 2    (107 at mid code)
-   lower edge:  I(M1b) = 4U + I_D - 2U     = 144 + 5 + code - 72  (109 at mid code)
+   upper edge:  I(M1a) = 2U + I_D - 6 Iu   = 72 + 7 + code - 6    (105 at mid code)
+   lower edge:  I(M1b) = 4U + I_D - 2U     = 144 + 7 + code - 72  (111 at mid code)
 
-At mid code both edges sit inside the balance current, so the zone overlaps
-on each side and each comparator node carries a standing current. Every term
-is a count of one unit geometry: NMOS units of W/L 6/12 for the tail, the
-sinks, the reference and the DAC, and PMOS units of W/L 8/20 for every
-source, each mirrored from a diode of the same unit. The zone centre at mid
-code is therefore a ratio of counts and moves little with temperature.
-``trimdac`` prints it as ``centre_mv``. It sits 0.4 to 0.5 mV below zero,
-because the PMOS sources and the DAC copy into GP run at 0.6 to 1.0 V of VSD,
-against 1.1 to 1.4 V for the reference diodes and the sources into DX.
-Channel-length modulation leaves GP about 0.9 units short at every corner, so
-the upper edge sits about two units inside the balance current and the lower
-edge one.
+At mid code both edges sit three units inside the balance current, so the
+zone overlaps by three units on each side and each comparator node carries a
+standing current of about 3 Iu. Every term is a count of one unit geometry:
+NMOS units of W/L 6/12 for the tail, the sinks, the reference and the DAC,
+and PMOS units of W/L 8/20 for every source, each mirrored from a diode of
+the same unit. The zone centre at mid code is therefore a ratio of counts and
+moves little with temperature. ``trimdac`` prints it as ``centre_mv``. It
+sits a few tenths of a millivolt from zero, because the PMOS sources and the
+DAC copy into GP run at 0.6 to 1.0 V of VSD, against 1.1 to 1.4 V for the
+reference diodes and the sources into DX, and channel-length modulation
+leaves GP about 0.9 units short.
 
 One code moves both edges together by 2 Iu / gm1, where gm1 is the
 transconductance of one quarter (about 20 /V times 1.5 uA at tt). One PMOS
@@ -114,24 +114,38 @@ The loop is the comparator transconductance gm1 / 2 into the output
 integrator. A 0.5 pF MIM capacitor goes from OUT into KA, the node between
 the two cascodes of M1a, and another into DX. Both nodes carry their full
 quarter current at all times and do not swing. With the mirror ratios
-N_p = 381 (MP 80/0.5 against MPD 0.42/1) and N_n = 238 (MN 25/0.5 against
-MND 0.42/2), the loop and the slew rate are
+N_p = 571 (MP 80/0.5 against MPD 0.42/1.5) and N_n = 357 (MN 25/0.5 against
+MND 0.42/3), the loop and the slew rate are
 
 .. code-block:: text
 
    omega_u = (gm1 / 2) / (C_d + C_L / N)
    SR      = (I_T / 4) / (C_d + C_L / N)
 
-With I_T / 4 = 1.5 uA and C_d = 0.5 pF, the line slews at about 1.8 V/us
-rising and 1.5 V/us falling, once the 0.1 uA that each saturated shunt keeps
-is taken off the slewing current.
+With I_T / 4 = 1.5 uA and C_d = 0.5 pF, the near end of the line slews at
+about 2.1 V/us rising and 2.2 V/us falling at tt, once the 0.14 uA that each
+saturated shunt keeps is taken off the slewing current.
 
 At the zone edge the first circuit's comparator nodes integrated slowly,
-because MPD and MND carried almost no current. Here the one-unit overlap keeps
-about Iu flowing in each node. A shunt diode ten times wider than MPD (and
-MND), degenerated by a W/L 0.42/20 device gated by PC (and NT), takes most of
-that standing current, so MP and MN copy only about a tenth of it. The shunt
-saturates near 100 nA and gives back almost all of the slewing current.
+because MPD and MND carried almost no current. Here the three-unit overlap
+keeps about 3 Iu flowing in each node. A shunt of 28 fingers of MPD's width
+and length sits beside it, and one of 40 fingers of MND beside MND. Each
+shunt takes most of its node's standing current, so MP and MN carry about
+1.7 uA at rest (tt). The fingers have the diode's own width because the
+kit's narrow devices carry more current per micron: a 4.2/1 PMOS diode
+carries only about 1.35 times the current of a 0.42/1 one at the same gate
+voltage. The PMOS shunt is one device of 28 fingers. The NMOS shunt is five
+devices of eight fingers, because the kit's model bins at L = 3 um leave no
+model for 40 or 10 fingers of 0.42 um in the HSPICE compatibility mode. Drawn
+as fingers, the shunts sit in one compact block on each node.
+
+A limiter in series with each shunt caps it near ten DAC units (0.14 uA), so
+the slewing current goes to MPD and MND. The PMOS limiter is five 2/5 devices
+on a line that two DAC units set through a sixth, and the NMOS limiter is ten
+1/2 devices gated by ND. Both run near weak inversion and drop only 15 to
+19 mV at the standing current. Keep the limiter devices small: ten DAC units
+of W/L 6/12 in triode put about 0.8 pF on the shunt's source node, and the
+falling step then started about 0.1 us late.
 
 Budgets
 -------
@@ -148,22 +162,23 @@ Budgets
    * - fold into the GN sink
      - 1.0 uA
    * - DAC current (diode and two copies, the copies are part of the tail path)
-     - 0.5 uA
+     - 0.6 uA
    * - bias lines PW, NT, PC, PU (two units), the DAC diode and the two followers
      - 4.0 uA
    * - standing current in MP and MN, nominal
-     - about 1 uA
+     - about 1.7 uA
    * - total (specification 16 uA, stretch 10 uA)
-     - about 14.5 uA
+     - about 15 uA
 
 The matching figures are given by the ``trim`` run with its 20 samples a
 corner. Every random term is a current-ratio error of a unit array or the
 threshold of one pair quarter. The PU line sets the PMOS source currents of
 the whole part, and through the DAC diode the DAC current, so its error moves
-the two edges by different amounts (107 and 181 units of current). It
-therefore adds to the untrimmed offset and changes the overlap, and with it
-the standing current and the idle current of the part. The line is built from
-two feeder units and two PMOS reference units, which halves the variance of
-its error for 0.5 uA more supply current. The two feeders share one cascode
-stack of 6 um, which has the geometry of the reference cascode and puts the
-feeders at the reference's drain voltage.
+the two edges by different amounts. It therefore adds to the untrimmed offset
+and changes the overlap, and with it the standing current and the idle
+current of the part. The line is built from two feeder units and two PMOS
+reference units, which halves the variance of its error for 0.5 uA more
+supply current. The two feeders share one cascode stack of 6 um, which has
+the geometry of the reference cascode and puts the feeders at the
+reference's drain voltage. One unit more of standing current at GP raises
+the idle current by about 0.4 uA at tt (op, schematic).

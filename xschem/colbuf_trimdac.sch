@@ -118,8 +118,8 @@ N -20 400 -40 400 {}
 C {lab_pin.sym} -40 400 0 0 {name=l23 lab=ND}
 N 20 400 40 400 {}
 C {lab_pin.sym} 40 400 0 1 {name=l24 lab=VSS}
-T {five fixed units, so
-mid code gives 37} 60 340 0 0 0.2 0.2 {}
+T {seven fixed units: mid code
+gives 39, which centres the zone} 60 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 -400 0 0 {name=xf1
 W=6
 L=12
@@ -1614,3 +1614,35 @@ N 4780 -80 4760 -80 {}
 C {lab_pin.sym} 4760 -80 0 0 {name=l395 lab=NT}
 N 4820 -80 4840 -80 {}
 C {lab_pin.sym} 4840 -80 0 1 {name=l396 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 560 0 0 {name=xf5
+W=6
+L=12
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=""
+}
+N 320 530 320 510 {}
+C {lab_pin.sym} 320 510 0 1 {name=l397 lab=f0}
+N 320 590 320 610 {}
+C {lab_pin.sym} 320 610 0 1 {name=l398 lab=VSS}
+N 280 560 260 560 {}
+C {lab_pin.sym} 260 560 0 0 {name=l399 lab=ND}
+N 320 560 340 560 {}
+C {lab_pin.sym} 340 560 0 1 {name=l400 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 720 0 0 {name=xf6
+W=6
+L=12
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=""
+}
+N 320 690 320 670 {}
+C {lab_pin.sym} 320 670 0 1 {name=l401 lab=f0}
+N 320 750 320 770 {}
+C {lab_pin.sym} 320 770 0 1 {name=l402 lab=VSS}
+N 280 720 260 720 {}
+C {lab_pin.sym} 260 720 0 0 {name=l403 lab=ND}
+N 320 720 340 720 {}
+C {lab_pin.sym} 340 720 0 1 {name=l404 lab=VSS}
