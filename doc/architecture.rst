@@ -126,6 +126,13 @@ With I_T / 4 = 1.5 uA and C_d = 0.5 pF, the near end of the line slews at
 about 2.1 V/us rising and 2.2 V/us falling at tt, once the 0.14 uA that each
 saturated shunt keeps is taken off the slewing current.
 
+Two boost devices of W/L 1/4 take over the first part of a large step. An
+NMOS from GP to OUT and a PMOS from GN to OUT (body on VDD) have their gates
+on IN. Each conducts only while IN and OUT are more than its threshold apart,
+with body effect, and then pulls GP down (or GN up) and turns MP (or MN) fully
+on. The comparators slew the rest of the step as above, and at rest both
+devices are off.
+
 At the zone edge the first circuit's comparator nodes integrated slowly,
 because MPD and MND carried almost no current. Here the three-unit overlap
 keeps about 3 Iu flowing in each node. A shunt of 28 fingers of MPD's width

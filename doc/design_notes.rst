@@ -663,3 +663,155 @@ must therefore be drawn as one compact array on each node before this circuit
 can go into the drawn cell. The rising step of the earlier circuit is as
 sensitive: with 60 fF on both nodes and the same DX and KA wiring it read
 3.35 us at ff_hot on the schematic.
+
+Shunt copies drawn as fingers
+-----------------------------
+
+The shunts are now drawn as fingers of a few devices rather than as 68
+separate copies. The PMOS shunt is one device of 28 fingers of W/L 0.42/1.5.
+A single NMOS device of 40 fingers of 0.42/3 stopped every deck with "could
+not find a valid modelname" in the HSPICE compatibility mode, and so did 10
+fingers, while 4, 6 and 8 fingers gave exactly that many times the current of
+one (operating point, tt). The NMOS shunt is five devices of eight fingers.
+The layout script draws each as one finger row, and the extracted ``step``
+reads 2.80, 2.63 and 2.96 us at tt, ss_cold and ff_hot (drawn-cell
+configuration), against 3.49, 3.45 and 3.55 us with the separate copies.
+``step`` on the schematic reads 2.82 us at ff_hot and ``iq`` 14.74 uA at tt.
+
+Ringing on 10 pF with low capacitors
+------------------------------------
+
+At ss, -40 C and 4.5 V with resistors and capacitors low (``hold``,
+ss_passives_low in the crossing runs, schematic) the 10 pF hold read
+13.5 mV and 104 current pulses above 100 nA. The waveform is not a limit
+cycle. OUT rings near 7 MHz and the ring halves every 2 us, so it is still
+above 2 mV when the window opens. A hand-run AC deck of the closed loop at
+the hold level peaks at 42 there and at 7.0 at ss_cold.
+
+The damping capacitor alone cannot mend it. Its MIM value is 0.447 pF with
+capacitors low and 0.574 pF with capacitors high. A hand-run 10 pF hold at
+ss_passives_low needs about 0.51 pF to stay under 2 mV without a pulse,
+while ``step`` at ss_cold_high needs at most about 0.47 pF to settle in
+3 us (0.518 pF gave 3.13 us and 0.465 pF gave 2.99 us, schematic). A gate
+capacitor of a g5v0d10v5 device moves by only 0.3 % from ss to ff, but a
+damping capacitor that did not move at all would still fall between those
+two bounds.
+
+The AC deck showed that the ring is set by the capacitance of KA rather
+than by the damping capacitor. 0.1 pF more from KA to ground raised the
+peak from 42 to 97, while 0.1 pF from DX to ground left it at 45. Most of
+the capacitance of KA is the upper cascode of M1a (W/L 40/1), whose gate
+is on ``cg2``. The upper cascodes of M1a and M1b are now 10/1, and the
+peak is 5.7. The lower cascodes set the pair's VDS and stay at 40/1, so
+the four quarters still run at one VDS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (schematic)
+     - Bench and corner
+     - Cascodes 40/1
+     - M1a and M1b upper cascodes 10/1
+   * - Hold ripple and pulses, 10 pF
+     - ``hold``, ss_passives_low
+     - 13.5 mV, 104
+     - 0.013 mV, 0
+   * - Hold ripple and pulses, 10 pF
+     - ``hold``, ss_cold
+     - 0.017 mV, 0
+     - 0.010 mV, 0
+   * - Settling
+     - ``step``, ss_cold_high
+     - 3.27 us
+     - 3.30 us
+   * - Settling
+     - ``step``, ff_passives_high
+     - 3.19 us
+     - 3.18 us
+   * - Settling
+     - ``step``, ff_hot
+     - 2.86 us
+     - 2.88 us
+
+The hold rows stay met at tt, ss_cold and ff_hot, and so do ``hold_narrow``
+at ss_cold, ``trimdac`` and ``function`` at the three corners. ``iq`` reads
+15.22 uA at tt, as before. The drawn cell still matches its schematic
+(``signoff extract``). The settling at the crossings at 5.5 V is not mended
+by this change.
+
+Settling over 3 us at 5.5 V
+---------------------------
+
+At 5.5 V the step runs from 1.5 V to 5.0 V, and ``step`` read 3.30 us at
+ss_cold_high and 3.18 us at ff_passives_high after the cascode change above
+(schematic). A hand-run step at ss_cold_high shows where the rising step
+spends its time. For the first 0.35 us the pair's drains cannot follow the
+tail, because ``cg`` rises with only the 0.5 uA of its follower's source, and
+OUT is pulled 0.25 V the wrong way meanwhile. The line then slews at about
+1.6 V/us. About 60 mV short of the input, MP turns off for 0.25 us while the
+OUT quarters discharge their drains, which their gate-drain capacitance lifted
+during the slew. OUT then overshoots by about 6 mV, and MN removes that only
+after GN has climbed from 0.03 V to its threshold, which takes 0.8 us.
+
+Three hand-run changes at ss_cold_high gave little. A 0.5 pF or 1 pF
+capacitor from the tail to ``cg`` brought the rising step to 3.10 or
+3.00 us but the falling step to 3.14 or 3.12 us. Sinks of 14 nA on the four
+pair drains, tried before the cascode change, moved the rising step from 3.27
+to 3.21 us. Ideal clamps that kept GP and GN near the conduction edge gave
+2.83 us only when they sat within 0.2 V of the rest level. The rest level of
+GN runs from 0.43 V at ff_passives_high to 0.84 V at ss_cold_high, so a clamp
+that close was not built.
+
+A slewing current that grows with the error does better. An NMOS from GP to
+OUT and a PMOS from GN to OUT, both W/L 1/4 and both with their gates on IN,
+conduct only while IN and OUT are more than a threshold apart. They turn MP
+or MN fully on for the first part of a large step, and the comparators take
+the last part as before. They are off at rest, so the dead zone, the trim and
+the idle current do not change. The PMOS has its body on VDD, which costs
+some boost near the bottom of a falling step (a body on OUT gave a falling
+step 0.17 us faster by hand). Devices of W/L 0.5/4 gave
+2.50 us at ss_cold_high and 2.54 us at ff_passives_high by hand.
+``colbuf_output`` gained an IN port for the two gates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (schematic)
+     - Bench and corner
+     - Without boost
+     - With boost
+   * - Settling, rising and falling
+     - ``step``, ss_cold_high
+     - 3.30 and 2.99 us
+     - 2.26 and 2.46 us
+   * - Settling, rising and falling
+     - ``step``, ff_passives_high
+     - 3.18 and 3.09 us
+     - 2.24 and 2.49 us
+   * - Settling, rising and falling
+     - ``step``, ff_hot
+     - 2.88 and 2.76 us
+     - 2.05 and 2.24 us
+   * - Hold ripple and pulses, 10 pF
+     - ``hold``, ss_passives_low
+     - 0.013 mV, 0
+     - 0.009 mV, 0
+   * - Quiescent current
+     - ``iq``, tt
+     - 15.22 uA
+     - 15.22 uA
+
+With the boost, ``step`` reads 2.20 us at tt and 2.03 us at ss_cold, and
+the hold rows read at most 0.010 mV on 10 pF and 0.15 mV on the line at tt,
+ss_cold and ff_hot, with no pulse. ``hold_narrow`` at ss_cold reads
+0.003 mV and 0.048 mV with no pulse. ``trimdac`` reads as before and
+``function`` finds no miss at the three corners. ``trim`` at tt and ff_hot
+reads a largest error after trim of 1.32 and 1.92 mV and an untrimmed offset
+sigma of 1.85 and 1.89 mV, and ``trim`` at ss_cold was not run.
+
+The layout script first drew the two boost devices as part of the input
+pair, because their gates are on IN, and ``signoff extract`` then reported
+three PMOS more in the layout than in the schematic, three PMOS gates on IN
+and a PMOS well not tied to VDD. The pair is now every NMOS gated by IN or
+OUT that drains off the loop and has no source on IN or OUT, the boost
+devices go into the loop rows, and the drawn cell matches its schematic.

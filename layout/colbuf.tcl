@@ -170,6 +170,8 @@ foreach kind {n p} {
     puts "colbuf layout: $kind unit $unit($kind) um, $best devices"
 }
 
+# The pair is every NMOS gated by IN or OUT that drains off the loop and
+# has no source on them, which leaves out the slew boost devices.
 set pair {}
 set units(n) {}
 set units(p) {}
@@ -180,7 +182,9 @@ foreach device $devices {
     set kind [dict get $device kind]
     if {$kind eq "c"} {
         lappend caps $device
-    } elseif {[lindex [dict get $device nets] 1] in $pair_gates} {
+    } elseif {$kind eq "n" && [lindex [dict get $device nets] 1] in $pair_gates
+              && [lindex [dict get $device nets] 0] ni $loop_nets
+              && [lindex [dict get $device nets] 2] ni $pair_gates} {
         lappend pair $device
     } elseif {[size_key $device] eq $unit($kind)} {
         lappend units($kind) $device

@@ -13,6 +13,6 @@ xcmpn VDD VSS PU PC IBIAS NT OUT DX GN colbuf_cmpn
 xtrimdac VDD VSS NT ND PC TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 GP DX colbuf_trimdac
 
 * output stage
-xoutput VDD VSS NT PC GP GN OUT ND colbuf_output
+xoutput VDD VSS NT PC GP GN OUT ND IN colbuf_output
 
 .ends colbuf

@@ -311,7 +311,7 @@ C {lab_pin.sym} 640 400 0 1 {name=l72 lab=VSS}
 T {lower cascodes hold
 all four pair VDS equal} 660 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 -400 0 0 {name=xu1a
-W=40
+W=10
 L=1
 nf=1
 mult=1
@@ -327,7 +327,9 @@ C {lab_pin.sym} 860 -400 0 0 {name=l75 lab=cg2}
 N 920 -400 940 -400 {}
 C {lab_pin.sym} 940 -400 0 1 {name=l76 lab=VSS}
 T {upper cascodes take
-half the drop, under 3 V} 960 -460 0 0 0.2 0.2 {}
+half the drop, under 3 V,
+those of M1a and M1b
+at 10/1 to keep KA light} 960 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 -240 0 0 {name=xc1b
 W=40
 L=1
@@ -345,7 +347,7 @@ C {lab_pin.sym} 860 -240 0 0 {name=l79 lab=cg}
 N 920 -240 940 -240 {}
 C {lab_pin.sym} 940 -240 0 1 {name=l80 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 -80 0 0 {name=xu1b
-W=40
+W=10
 L=1
 nf=1
 mult=1

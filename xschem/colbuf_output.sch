@@ -13,6 +13,7 @@ C {ipin.sym} -440 -520 0 0 {name=p5 lab=GP}
 C {ipin.sym} -440 -490 0 0 {name=p6 lab=GN}
 C {opin.sym} -400 -460 0 0 {name=p7 lab=OUT}
 C {ipin.sym} -440 -430 0 0 {name=p8 lab=ND}
+C {ipin.sym} -440 -400 0 0 {name=p9 lab=IN}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -400 0 0 {name=xpd
 W=0.42
 L=1.5
@@ -504,3 +505,38 @@ N 4780 80 4760 80 {}
 C {lab_pin.sym} 4760 80 0 0 {name=l367 lab=ND}
 N 4820 80 4840 80 {}
 C {lab_pin.sym} 4840 80 0 1 {name=l368 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 -80 0 0 {name=xbn
+W=1
+L=4
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=""
+}
+N 320 -110 320 -130 {}
+C {lab_pin.sym} 320 -130 0 1 {name=l3001 lab=GP}
+N 320 -50 320 -30 {}
+C {lab_pin.sym} 320 -30 0 1 {name=l3002 lab=OUT}
+N 280 -80 260 -80 {}
+C {lab_pin.sym} 260 -80 0 0 {name=l3003 lab=IN}
+N 320 -80 340 -80 {}
+C {lab_pin.sym} 340 -80 0 1 {name=l3004 lab=VSS}
+T {slew boost, off while
+IN and OUT are within
+a threshold of each other} 360 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 80 0 0 {name=xbp
+W=1
+L=4
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=""
+}
+N 320 50 320 30 {}
+C {lab_pin.sym} 320 30 0 1 {name=l3005 lab=OUT}
+N 320 110 320 130 {}
+C {lab_pin.sym} 320 130 0 1 {name=l3006 lab=GN}
+N 280 80 260 80 {}
+C {lab_pin.sym} 260 80 0 0 {name=l3007 lab=IN}
+N 320 80 340 80 {}
+C {lab_pin.sym} 340 80 0 1 {name=l3008 lab=VDD}

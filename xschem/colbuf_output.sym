@@ -19,6 +19,7 @@ B 5 -102.5 -2.5 -97.5 2.5 {name=GP dir=in}
 B 5 -102.5 17.5 -97.5 22.5 {name=GN dir=in}
 B 5 97.5 -42.5 102.5 -37.5 {name=OUT dir=out}
 B 5 -102.5 37.5 -97.5 42.5 {name=ND dir=in}
+B 5 -102.5 57.5 -97.5 62.5 {name=IN dir=in}
 L 4 -100 -40 -80 -40 {}
 T {NT} -75 -46 0 0 0.2 0.2 {}
 L 4 -100 -20 -80 -20 {}
@@ -29,6 +30,8 @@ L 4 -100 20 -80 20 {}
 T {GN} -75 14 0 0 0.2 0.2 {}
 L 4 -100 40 -80 40 {}
 T {ND} -75 34 0 0 0.2 0.2 {}
+L 4 -100 60 -80 60 {}
+T {IN} -75 48 0 0 0.2 0.2 {}
 L 4 100 -40 80 -40 {}
 T {OUT} 75 -46 0 1 0.2 0.2 {}
 L 4 0 -80 0 -60 {}
