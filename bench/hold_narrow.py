@@ -7,7 +7,7 @@ import re
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from spicerun import BenchError, finish, start, substitute  # noqa: E402
+from spicerun import BenchError, finish, prepare, start, substitute  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -193,6 +193,7 @@ def main():
         sources, sinks = edge_devices(netlist)
 
         # Simulate the zone and the hold at once
+        prepare(folder)
         runs = []
         for name, template, buffers, names in DECKS:
             text = deck(template, header, netlist, sources, sinks, buffers)

@@ -19,9 +19,17 @@ class BenchError(RuntimeError):
     pass
 
 
+def prepare(folder):
+    """Write the start-up file once, before any run in the folder starts."""
+    # Replace the file by renaming, because ngspice started meanwhile would
+    # read a half-written file and run without the compatibility mode.
+    spare = folder / ".spiceinit.new"
+    spare.write_text(SPICEINIT)
+    spare.replace(folder / ".spiceinit")
+
+
 def start(folder, name, text):
     """Write a deck into the run folder and start ngspice on it."""
-    (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / f"{name}.sp").write_text(text)
     return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
@@ -35,6 +43,8 @@ def finish(folder, name, process):
     if process.returncode != 0:
         raise BenchError(f"ngspice failed on {name}.sp with status "
                          f"{process.returncode}, log in {name}.log")
+    if "No compatibility mode selected" in output:
+        raise BenchError(f"ngspice ran {name}.sp without the start-up file")
     for line in output.splitlines():
         if FAILURE.search(line):
             raise BenchError(f"ngspice on {name}.sp: {line.strip()}")

@@ -7,7 +7,7 @@ import re
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from spicerun import BenchError, finish, start, substitute  # noqa: E402
+from spicerun import BenchError, finish, prepare, start, substitute  # noqa: E402
 
 TEMPLATE = pathlib.Path(__file__).resolve().parent / "trimdac.spice"
 
@@ -74,6 +74,7 @@ def main():
 
     try:
         # Start every run of codes
+        prepare(folder)
         runs = []
         for first, direction, count in SEGMENTS:
             name = f"codes_{first}"

@@ -815,3 +815,15 @@ three PMOS more in the layout than in the schematic, three PMOS gates on IN
 and a PMOS well not tied to VDD. The pair is now every NMOS gated by IN or
 OUT that drains off the loop and has no source on IN or OUT, the boost
 devices go into the loop rows, and the drawn cell matches its schematic.
+
+Start-up file written under a running deck
+------------------------------------------
+
+``make crossings`` stopped ``trimdac`` at ss_passives_low with "u0 at
+current temperature is not positive" in one of its four runs of codes. Each
+run had rewritten the folder's ngspice start-up file as it started, and the
+run that failed had read the file while another truncated it, so it ran
+without the HSPICE compatibility mode ("No compatibility mode selected" in
+its log). The commands now write the start-up file once, by renaming a
+finished file into place, before any run starts, and a log without the
+compatibility mode fails the bench.
