@@ -114,9 +114,10 @@ Results
 -------
 
 These figures come from ``make crossings`` on the schematic netlist of the
-split-pair comparator with its start-up injector, one run of each bench at
-each crossing. The ``hold`` bench integrates with gear and counts current
-pulses above 100 nA.
+split-pair comparator with its three-unit overlap, finger shunts, narrow
+upper pair cascodes and slew boost, one run of each bench at each crossing.
+The ``hold`` bench integrates with gear and counts current pulses above
+100 nA.
 
 .. list-table::
    :header-rows: 1
@@ -131,44 +132,44 @@ pulses above 100 nA.
    * - Quiescent current
      - at most 16 uA, stated at 5.0 V and 27 C
      - ``iq``
-     - 15.05 uA
-     - 15.19 uA
-     - 14.27 uA
-     - 16.01 uA
+     - 14.97 uA
+     - 14.65 uA
+     - 14.13 uA
+     - 15.32 uA
    * - Settling, rising
      - at most 3 us
      - ``step``
-     - 3.27 us
-     - 2.33 us
-     - 2.24 us
-     - 3.16 us
+     - 1.99 us
+     - 1.62 us
+     - 1.55 us
+     - 1.91 us
    * - Settling, falling
      - at most 3 us
      - ``step``
-     - 3.07 us
-     - 1.92 us
-     - 2.49 us
-     - 3.19 us
+     - 2.46 us
+     - 1.48 us
+     - 1.46 us
+     - 2.52 us
    * - Hold ripple, 10 pF
      - at most 2 mV
      - ``hold``
-     - 0.014 mV
-     - 0.069 mV
-     - 13.5 mV
-     - 0.047 mV
+     - 0.0013 mV
+     - 0.010 mV
+     - 0.0006 mV
+     - 0.0020 mV
    * - Hold ripple, column line
      - at most 2 mV
      - ``hold``
-     - 0.110 mV
-     - 0.172 mV
-     - 0.077 mV
-     - 0.238 mV
+     - 0.008 mV
+     - 0.049 mV
+     - 0.016 mV
+     - 0.028 mV
    * - Current pulses above 100 nA, 10 pF
      - none
      - ``hold``
      - 0
      - 0
-     - 104
+     - 0
      - 0
    * - Current pulses above 100 nA, column line
      - none
@@ -180,46 +181,55 @@ pulses above 100 nA.
    * - Trim step, smallest
      - at least 0.5 mV
      - ``trimdac``
-     - 0.577 mV
-     - 0.953 mV
-     - 0.542 mV
-     - 0.960 mV
+     - 0.665 mV
+     - 1.088 mV
+     - 0.672 mV
+     - 1.073 mV
    * - Trim step, largest
      - at most 1.5 mV
      - ``trimdac``
-     - 0.747 mV
-     - 1.218 mV
-     - 0.760 mV
-     - 1.200 mV
+     - 0.744 mV
+     - 1.217 mV
+     - 0.757 mV
+     - 1.198 mV
    * - Trim half-range, smaller
      - stretch, at least 12 mV
      - ``trimdac``
-     - 21.5 mV
-     - 35.1 mV
-     - 21.8 mV
+     - 21.6 mV
+     - 35.2 mV
+     - 21.9 mV
      - 34.6 mV
    * - Dead-zone width
      - no limit
      - ``trimdac``
-     - 0.29 mV
-     - 0.46 mV
-     - 0.36 mV
-     - 0.39 mV
+     - 0.89 mV
+     - 1.51 mV
+     - 1.13 mV
+     - 1.25 mV
    * - Zone centre at mid code
      - design aim 0.3 mV
      - ``trimdac``
-     - -0.66 mV
-     - -0.67 mV
-     - -0.84 mV
-     - -0.59 mV
+     - 0.03 mV
+     - -0.34 mV
+     - -0.02 mV
+     - -0.34 mV
 
-All 16 runs printed their figures, in 4 minutes 27 seconds. Three figures
-miss the specification's limits. At ss_passives_low (slow transistors at
--40 C and 4.5 V against fast passives) the 10 pF hold is a limit cycle, 104
-current pulses above 100 nA and 13.5 mV of ripple, while the column line
-holds. Settling takes 3.27 us at ss_cold_high, where the step from 1.5 V to
-5.0 V is the largest, and 3.19 us at ff_passives_high, where the damping
-capacitors are large. These cases stay in the project's pending list.
+Every figure meets its limit at every crossing. In the run of ``make
+crossings`` the ``trimdac`` bench stopped at ss_passives_low, because one of
+its four runs of codes read the ngspice start-up file while another rewrote
+it. That was mended in the bench, and the figures of that column come from
+``signoff sim crossings/colbuf_crossings.toml trimdac --corner
+ss_passives_low`` run once after the repair. The other 15 runs took 5
+minutes 48 seconds.
+
+Earlier run on the split-pair comparator
+----------------------------------------
+
+With a one-unit overlap and no slew boost, the 10 pF hold at
+ss_passives_low rang with 104 current pulses above 100 nA and 13.5 mV of
+ripple, and settling took 3.27 us at ss_cold_high and 3.19 us at
+ff_passives_high (``make crossings``, schematic). The design notes give the
+cause and the two changes that mended them.
 
 Run on the first circuit
 ------------------------
