@@ -32,7 +32,7 @@ let area = 0
 let shift = 0
 let shift_source = 0
 let shift_sink = 0
-dc vdiff -2m 1.5m 0.05m
+dc vdiff -4m 4m 0.1m
 let input_offset = v(src_probe) - v(level_probe)
 meas dc edge_source find input_offset when i(vforce)=1u cross=1 > /dev/null
 meas dc edge_sink find input_offset when i(vforce)=-1u cross=1 > /dev/null
@@ -46,7 +46,7 @@ let zone_open = edge_source - edge_sink
 * Find the edges of the narrowed zone
 let edge_source = 1e30
 let edge_sink = 1e30
-dc vdiff -2m 1.5m 0.05m
+dc vdiff -4m 4m 0.1m
 let input_offset = v(src_probe) - v(level_probe)
 meas dc edge_source find input_offset when i(vforce)=1u cross=1 > /dev/null
 meas dc edge_sink find input_offset when i(vforce)=-1u cross=1 > /dev/null

@@ -133,9 +133,12 @@ proc flatten_devices {subckts name prefix netmap} {
         } else {
             error "no drawing for $path ($model)"
         }
+        set fingers 1
+        if {[dict exists $params nf]} {set fingers [expr {int([spice_value [dict get $params nf]])}]}
         for {set copy 0} {$copy < $count} {incr copy} {
             lappend devices [dict create path $path kind $kind nets $nets \
-                w [spice_value [dict get $params w]] l [spice_value [dict get $params l]]]
+                w [spice_value [dict get $params w]] l [spice_value [dict get $params l]] \
+                nf $fingers]
         }
     }
     return $devices
@@ -456,9 +459,12 @@ proc make_item {device nf w {dummy 0}} {
         d $d g $g s $s dummy $dummy path [dict get $device path]]
 }
 
+# A device given with several fingers keeps at least that many, because its
+# fingers' own width sets the current of the kit's narrow devices.
 proc finger_item {device {dummy 0}} {
     global finger_max
-    set nf [finger_count [dict get $device w] $finger_max]
+    set given [dict get $device nf]
+    set nf [expr {$given * [finger_count [expr {[dict get $device w] / $given}] $finger_max]}]
     return [make_item $device $nf [finger_width [dict get $device w] $nf] $dummy]
 }
 
