@@ -33,7 +33,7 @@ FALLING_ENTRY_MARGIN = 0.3
 EDGE = 20e-9
 HOLD = 8e-6
 WINDOW = 1e-6
-MAX_STEP = 10e-9
+MAX_STEP = 20e-9
 
 # Warn above this peak-to-peak error (mV) in a reading window
 RIPPLE_WARNING = 1.0

@@ -89,11 +89,11 @@ while order < code_count
     if wide = 1
       let middle = (sink_guess + source_guess)/2
       alter vshift dc = $&middle
-      dc vdiff -30m 30m 0.5m
+      dc vdiff -8m 8m 0.25m
       let current = i(vforce)
       let last = length(current) - 1
       if (current[0] > -1u) or (current[last] < 1u)
-        echo Error: code $&code has no dead zone within 30 mV of its guess
+        echo Error: code $&code has no dead zone within 8 mV of its guess
         let broken = 1
         break
       end

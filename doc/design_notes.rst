@@ -827,3 +827,30 @@ without the HSPICE compatibility mode ("No compatibility mode selected" in
 its log). The commands now write the start-up file once, by renaming a
 finished file into place, before any run starts, and a log without the
 compatibility mode fails the bench.
+
+Shunt fingers drawn as one wide device
+--------------------------------------
+
+The first extracted run of the finger shunts read 17.97 uA of idle current
+at tt (``iq``, extracted) against 14.74 uA on the schematic. The layout
+script had split each device by its total width alone, so the eight-finger
+NMOS shunt was drawn as one finger of 3.36 um and the 28-finger PMOS shunt
+as two of 5.88 um. A wide device carries less current per micron than the
+0.42 um fingers in weak inversion, so the shunts took less of the standing
+current, GP sat 53 mV lower and GN 55 mV higher than on the schematic, and
+MP and MN carried more. The script now keeps at least the fingers that the
+netlist gives, and the extraction holds 28 and 40 fingers of 0.42 um. The
+kit bins a multi-finger device by its total width, so at ss_cold and ff_hot
+the schematic's shunt current differs by a few percent from that of the
+separate fingers in the extraction (operating point of one device, 2 fingers
+against 1), and the extracted figures are the ones signed off.
+
+Sign-off run time on the extraction
+-----------------------------------
+
+With every row on the extracted layout, ``signoff run signoff/colbuf.toml``
+took 28 minutes on eight cores, 19 of them in ``trim``, whose two
+transients per sample used 94 and 42 s of CPU at 10 ns steps. ``trim`` now
+steps at 20 ns, which still gives 50 points in each 1 us reading window, and
+the coarse sweep of ``trimdac`` at the first code of each run covers 8 mV
+either side of its guess in 0.25 mV steps instead of 30 mV in 0.5 mV steps.

@@ -153,7 +153,8 @@ Review of the first circuit
 The first circuit was run at every corner with 20 samples, and its
 architecture revision was read again. The cases below keep that review's
 numbers. Results are from ``signoff run signoff/colbuf.toml`` on the
-schematic of the split-pair comparator unless the row says otherwise.
+split-pair comparator, marked extracted where they come from the C-only
+extraction of the drawn cell and schematic otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -171,60 +172,61 @@ schematic of the split-pair comparator unless the row says otherwise.
      - PB removed. Each comparator holds the drain current of one IN quarter
        of the pair against unit sources, so no matched device sits on a loop
        node.
-     - ``trim``: offset sigma 1.52 / 1.47 / 1.58 mV at tt / ss_cold /
-       ff_hot, above the 1.2 mV aim and listed. iq_samples 23.6 uA worst,
-       5 of 20 over, listed.
+     - ``trim`` (extracted): offset sigma 1.59 / 1.62 / 1.57 mV at tt /
+       ss_cold / ff_hot, above the 1.2 mV aim and listed. iq_samples
+       18.5 uA worst, 4 of 20 over, listed.
    * - 11
      - Zone centre drifted with temperature (-4.7 mV at ff_hot) because the
        DAC units and the reference had other geometries.
      - serious
      - Every current from one NMOS or one PMOS unit, DAC current as a count
        of units over a 36-unit diode.
-     - ``trimdac`` centre_mv -0.68 / -0.84 / -0.60 mV: it tracks within
-       0.24 mV over the corners but sits 0.7 mV off, above the 0.3 mV aim,
-       listed. ``step`` and ``function`` at tt met.
+     - ``trimdac`` (extracted) centre_mv -0.11 / +0.13 / -0.49 mV, ff_hot
+       above the 0.3 mV aim, listed. ``step`` and ``function`` met at every
+       corner.
    * - 12
      - Limit cycle at ss_cold on 10 pF through slow integration of GN.
      - serious
      - One unit of standing current in each comparator node, with
        degenerated shunt diodes so the output devices copy a tenth of it.
-     - ``hold``: ripple at most 0.065 mV, but one pulse above 100 nA at
-       ss_cold on 10 pF, listed. ``hold_narrow`` not measured, listed.
+     - ``hold`` (extracted): ripple at most 0.048 mV, no pulse above
+       100 nA at any corner. ``hold_narrow`` at most 0.019 mV, no pulse.
    * - 13
      - A trim at 27 C left a quarter of the offset at the hot and cold
        corners.
      - serious
      - Untrimmed offset sigma cut from 4.8 to about 1.5 mV.
-     - ``trim`` static_error 1.57 / 0.98 / 1.98 mV worst of 20, met.
+     - ``trim`` (extracted) static_error 1.75 / 1.28 / 3.01 mV worst of
+       20, met.
    * - 14
      - Error moved with the level by up to 2.6 mV in one part.
      - moderate
      - All four quarters cascoded from one gate that follows the tail, two
        cascodes wherever more than 3 V is crossed.
-     - ``trim`` per-level errors: still 2.3 mV from 1.5 to 4.5 V in a tt
-       part, now from the standing current in MP and MN, listed.
+     - ``trim`` (extracted) per-level errors: still up to 2.84 mV from 1.5
+       to 4.5 V in a tt part, from the standing current in MP and MN,
+       listed.
    * - 15
      - Trim step 0.43 mV at ss_cold.
      - moderate
      - DAC unit U/36 of a 0.5 uA unit, step near 0.9 mV at tt.
-     - ``trimdac`` 0.54 to 1.20 mV over the corners, met.
+     - ``trimdac`` (extracted) 0.67 to 1.20 mV over the corners, met.
    * - 16
      - Slew formula without the output mirror.
      - serious
      - N_p = 381 and N_n = 238, damping 0.5 pF, slewing current I_T / 4.
-     - ``step`` 2.46 to 2.86 us, met.
+     - ``step`` (extracted) 2.37 to 2.76 us, met.
    * - 17
      - PB time constant counted only the matched gates.
      - serious
      - No mirror node in the loop. Damping goes into KA and DX, which carry
        their full quarter current.
-     - ``hold`` and ``step`` above. On the extracted layout ``step`` reads
-       3.05 us at ff_hot, listed.
+     - ``hold`` and ``step`` above, both on the extracted layout, met.
    * - 18
      - The ff_hot error budget mixed corners.
      - serious
      - Budget restated in the architecture with the measured figures.
-     - ``trim`` static_error at ff_hot 1.98 mV, met.
+     - ``trim`` (extracted) static_error at ff_hot 3.01 mV, met.
 
 Review of the split-pair architecture
 -------------------------------------
@@ -254,16 +256,16 @@ been simulated. The cases and the runs that cover them follow.
        overlap by about two units, which can close it or double the standing
        current.
      - serious
-     - Not fixed. Larger quarters and multi-unit feeders are the proposed
-       cure.
-     - ``trim``: iq_samples 12.4 to 23.6 uA at tt, listed.
+     - Two PU feeder units and a three-unit overlap, with the shunts as
+       fingers of the diodes' width.
+     - ``trim`` (extracted): iq_samples 14.1 to 18.5 uA at tt, 4 of 20
+       over, listed.
    * - 21
      - Settling at ff_hot has about 7 % margin, less with a trim code far
        from mid code.
      - moderate
-     - Not changed.
-     - ``step`` 2.86 us at ff_hot on the schematic, 3.05 us extracted,
-       listed.
+     - Slew boost from IN onto GP and GN, off at rest.
+     - ``step`` (extracted) 2.76 us at ff_hot, met.
    * - 22
      - Mismatch of the DAC units in weak inversion spreads the step at the
        bit-5 transition.
@@ -273,8 +275,8 @@ been simulated. The cases and the runs that cover them follow.
    * - 23
      - The error after a 27 C trim drifts at the corners.
      - moderate
-     - Untrimmed offset near 1.5 mV.
-     - ``trim`` static_error at most 1.98 mV, met.
+     - Untrimmed offset near 1.6 mV.
+     - ``trim`` (extracted) static_error at most 3.01 mV, met.
    * - 24
      - Minimum-width mirror diodes spread the standing current.
      - minor

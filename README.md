@@ -39,42 +39,39 @@ The subcircuit is `colbuf VDD VSS IBIAS IN OUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRI
 
 ## Results
 
-Figures from `signoff run signoff/colbuf.toml` on the schematic netlist (the
-xschem leaf cells, with no wire estimates), with the bench and corner of each
-run. Mismatch figures come from 20 fixed-seed samples per corner. The drawn
-cell is judged by `signoff/colbuf_core.toml`, which runs DRC, LVS and the
-`step` bench on the extracted layout.
+Figures from `signoff run signoff/colbuf.toml` on the C-only extraction of
+the drawn cell, with the bench and corner of each run. Mismatch figures come
+from 20 fixed-seed samples per corner. `signoff/colbuf_core.toml` judges the
+drawn cell on its own with DRC, LVS and the `step` bench.
 
 | Row | Limit | tt | ss_cold (4.5 V, -40 C) | ff_hot (5.5 V, 105 C) | Bench, view |
 |---|---|---|---|---|---|
-| Quiescent current | at most 16 uA (stretch 10) | 14.2 uA | | | `iq`, schematic |
-| Quiescent current, every trimmed sample | at most 16 uA | 15.57 uA worst, none over | | | `trim`, schematic |
-| Settling, rising, far end, 5 mV | at most 3 us | 2.38 us | 2.18 us | 2.59 us | `step`, schematic |
-| Settling, falling | at most 3 us | 2.64 us | 1.92 us | 2.86 us | `step`, schematic |
-| Settling, worse of both, drawn cell | at most 3 us | 3.49 us (missed) | 3.45 us (missed) | 3.55 us (missed) | `step`, extracted |
-| Static error after trim, worst of 20 | at most 4 mV | 1.73 mV | 1.60 mV | 3.01 mV | `trim`, schematic |
-| Untrimmed offset sigma | stretch, at most 3 mV | 1.87 mV | 1.88 mV | 1.88 mV | `trim`, schematic |
-| Hold ripple, 10 pF | at most 2 mV | 0.012 mV | 0.005 mV | 0.047 mV | `hold`, schematic |
-| Hold ripple, column line | at most 2 mV | 0.071 mV | 0.039 mV | 0.143 mV | `hold`, schematic |
-| Current pulses above 100 nA, 10 pF | none | 0 | 0 | 0 | `hold`, schematic |
-| Current pulses above 100 nA, column line | none | 0 | 0 | 0 | `hold`, schematic |
-| Hold with the zone closed edge to edge, worse load | at most 2 mV, no pulse | 0.039 mV, 0 | 0.020 mV, 0 | 0.098 mV, 0 | `hold_narrow`, schematic |
-| Trim step, smallest | at least 0.5 mV | 0.729 mV | 0.542 mV | 0.959 mV | `trimdac`, schematic |
-| Trim step, largest | at most 1.5 mV | 0.962 mV | 0.756 mV | 1.199 mV | `trimdac`, schematic |
-| Trim half-range, smaller | stretch, at least 12 mV | 27.8 mV | 21.8 mV | 34.6 mV | `trimdac`, schematic |
-| Zone centre at mid code | (design aim 0.3 mV) | -0.38 mV | -0.17 mV | -0.80 mV | `trimdac`, schematic |
-| Gray-level misses after a supply ramp | none | 0 | 0 | 0 | `function`, schematic |
+| Quiescent current | at most 16 uA (stretch 10) | 15.03 uA | | | `iq`, extracted |
+| Quiescent current, every trimmed sample | at most 16 uA | 14.1 to 18.5 uA, 4 of 20 over | | | `trim`, extracted |
+| Settling, rising, far end, 5 mV | at most 3 us | 2.37 us | 2.50 us | 2.66 us | `step`, extracted |
+| Settling, falling | at most 3 us | 2.72 us | 2.54 us | 2.76 us | `step`, extracted |
+| Static error after trim, worst of 20 | at most 4 mV | 1.75 mV | 1.28 mV | 3.01 mV | `trim`, extracted |
+| Untrimmed offset sigma | stretch, at most 3 mV | 1.59 mV | 1.62 mV | 1.57 mV | `trim`, extracted |
+| Hold ripple, 10 pF | at most 2 mV | 0.017 mV | 0.011 mV | 0.048 mV | `hold`, extracted |
+| Hold ripple, column line | at most 2 mV | 0.042 mV | 0.023 mV | 0.022 mV | `hold`, extracted |
+| Current pulses above 100 nA, 10 pF and line | none | 0 | 0 | 0 | `hold`, extracted |
+| Hold ripple with the zone closed edge to edge, 10 pF | at most 2 mV | 0.0021 mV | 0.0018 mV | 0.0027 mV | `hold_narrow`, extracted |
+| Hold ripple with the zone closed edge to edge, line | at most 2 mV | 0.019 mV | 0.0053 mV | 0.011 mV | `hold_narrow`, extracted |
+| Current pulses, zone closed edge to edge | none | 0 | 0 | 0 | `hold_narrow`, extracted |
+| Trim step, smallest | at least 0.5 mV | 0.857 mV | 0.672 mV | 1.073 mV | `trimdac`, extracted |
+| Trim step, largest | at most 1.5 mV | 0.962 mV | 0.756 mV | 1.199 mV | `trimdac`, extracted |
+| Trim half-range, smaller | stretch, at least 12 mV | 27.9 mV | 22.0 mV | 34.6 mV | `trimdac`, extracted |
+| Zone centre at mid code | (design aim 0.3 mV) | -0.11 mV | +0.13 mV | -0.49 mV | `trimdac`, extracted |
+| Gray-level misses after a supply ramp | none | 0 | 0 | 0 | `function`, extracted |
+| Settling, worse of both, drawn cell | at most 3 us | 2.72 us | 2.54 us | 2.76 us | `step`, extracted (`colbuf_core`) |
 | Model settling against transistors | at most 10 % | not built | | | `model` |
 
 The drawn cell has zero DRC errors (KLayout deck and Magic) and an LVS match
-(`signoff run signoff/colbuf_core.toml`). Rows that are not met yet are
-listed, with their reasons, in `signoff/pending`, which CI prints at the end of
-every run.
-
-The drawn cell misses the settling row since the output stage gained its shunt
-copies, because the layout script draws the copies apart and puts 61 fF
-more wiring on GP and 166 fF more on GN. The design notes, section "Three-unit
-overlap with unit shunts", give the figures.
+(`signoff run signoff/colbuf_core.toml`), and the planted fault that wires
+one pair finger to the other side is caught by LVS. Rows that are not met
+yet are listed, with their reasons, in `signoff/pending`, which CI prints at
+the end of every run. The runs at the crossings of the corners are recorded
+in `doc/crossings.rst`.
 
 ## Using the IP
 
@@ -112,7 +109,7 @@ specification. Only a run whose last line is `SIGNOFF PASS` is signed off;
 
 | Command | What it does |
 |---|---|
-| `make signoff` | netlists the xschem cells, draws the layout and runs both sign-off configurations (about 12 minutes on 8 cores) |
+| `make signoff` | netlists the xschem cells, draws the layout and runs both sign-off configurations (about 25 minutes on 8 cores) |
 | `make layout` | draws the buffer in Magic from the netlist into `build/layout/colbuf.gds` |
 | `make layout-png` | writes the picture `doc/layout.png` |
 | `make crossings` | runs the short benches once at the corner crossings, outside CI; results in `doc/crossings.rst` |
@@ -120,7 +117,7 @@ specification. Only a run whose last line is `SIGNOFF PASS` is signed off;
 | `make check` | both, as CI does |
 | `.ci/run` | installs what CI needs, runs `make check` with an empty HOME and prints `signoff/pending` |
 
-CI wall time on 8 cores was 10 minutes 55 seconds for the whole of `.ci/run` on a clean clone.
+CI wall time on 8 cores is given below the results of the last clean-clone run in `doc/design_notes.rst`.
 
 ## Files
 
