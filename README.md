@@ -10,19 +10,20 @@ current comparators holds the drain current of one IN quarter against a fixed
 current built from unit devices, and switches a PMOS or an NMOS
 common-source output device through a diode mirror. Near balance both
 comparator nodes keep a standing current of about three DAC units, so the
-output holds without a limit cycle, and a current-limited shunt of mirror
-diode copies keeps the output devices from copying most of it. A 6-bit current DAC moves
-both edges together to cancel the offset, and a production tester picks its
-code. The design is described in `doc/architecture.rst`.
+output holds without a limit cycle, and a current-limited shunt of fingers
+of the mirror diodes' width keeps the output devices from copying most of it.
+Two small devices gated by IN pull GP or GN during a large step and are off
+at rest. A 6-bit current DAC moves both edges together to cancel the offset,
+and a production tester picks its code. The design is described in `doc/architecture.rst`.
 
 ```
  IBIAS --> [colbuf_bias] NT PC PU PW ND ------------------------------+
  IN  --> [colbuf_input] M1a --cascodes--> GP    M1b --cascodes--> DX    |
  OUT --> [colbuf_input] M2a, M2b --cascodes--> VDD                      |
- [colbuf_cmpp] 2U into GP, damping 0.5 pF from OUT into KA             |
+ [colbuf_cmpp] 2U into GP, 6 Iu sink, damping 0.5 pF from OUT into KA  |
  [colbuf_cmpn] 4U into DX, fold into GN, 2U sink, damping into DX      |
  TRIM[5:0] --> [colbuf_trimdac] (7 + code) Iu into GP and into DX       |
- [colbuf_output] MPD:MP on GP, MND:MN on GN ---> OUT --> column line ---+
+ [colbuf_output] MPD:MP on GP, MND:MN on GN, boost from IN ---> OUT ---+
 ```
 
 ## Pins
