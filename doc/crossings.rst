@@ -219,8 +219,8 @@ crossings`` the ``trimdac`` bench stopped at ss_passives_low, because one of
 its four runs of codes read the ngspice start-up file while another rewrote
 it. That was mended in the bench, and the figures of that column come from
 ``signoff sim crossings/colbuf_crossings.toml trimdac --corner
-ss_passives_low`` run once after the repair. The other 15 runs took 5
-minutes 48 seconds.
+ss_passives_low`` run once after the repair. The 16 runs of ``make crossings``
+took 5 minutes 48 seconds.
 
 Earlier run on the split-pair comparator
 ----------------------------------------
