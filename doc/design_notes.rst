@@ -854,3 +854,6 @@ transients per sample used 94 and 42 s of CPU at 10 ns steps. ``trim`` now
 steps at 20 ns, which still gives 50 points in each 1 us reading window, and
 the coarse sweep of ``trimdac`` at the first code of each run covers 8 mV
 either side of its guess in 0.25 mV steps instead of 30 mV in 0.5 mV steps.
+The run then took 17.8 minutes in ``.ci/run`` on a clean clone, and every
+figure of ``trim`` and ``trimdac`` read as in the run before the change to
+the digits of the sign-off's values table.

@@ -110,7 +110,7 @@ specification. Only a run whose last line is `SIGNOFF PASS` is signed off;
 
 | Command | What it does |
 |---|---|
-| `make signoff` | netlists the xschem cells, draws the layout and runs both sign-off configurations (about 25 minutes on 8 cores) |
+| `make signoff` | netlists the xschem cells, draws the layout and runs both sign-off configurations (about 18 minutes on 8 cores) |
 | `make layout` | draws the buffer in Magic from the netlist into `build/layout/colbuf.gds` |
 | `make layout-png` | writes the picture `doc/layout.png` |
 | `make crossings` | runs the short benches once at the corner crossings, outside CI; results in `doc/crossings.rst` |
@@ -118,7 +118,7 @@ specification. Only a run whose last line is `SIGNOFF PASS` is signed off;
 | `make check` | both, as CI does |
 | `.ci/run` | installs what CI needs, runs `make check` with an empty HOME and prints `signoff/pending` |
 
-CI wall time on 8 cores is given below the results of the last clean-clone run in `doc/design_notes.rst`.
+CI wall time on 8 cores was 18 minutes 27 seconds for the whole of `.ci/run` on a clean clone, 17.8 minutes of it in `signoff run signoff/colbuf.toml` on the extraction.
 
 ## Files
 
