@@ -854,6 +854,7 @@ transients per sample used 94 and 42 s of CPU at 10 ns steps. ``trim`` now
 steps at 20 ns, which still gives 50 points in each 1 us reading window, and
 the coarse sweep of ``trimdac`` at the first code of each run covers 8 mV
 either side of its guess in 0.25 mV steps instead of 30 mV in 0.5 mV steps.
-The run then took 17.8 minutes in ``.ci/run`` on a clean clone, and every
-figure of ``trim`` and ``trimdac`` read as in the run before the change to
-the digits of the sign-off's values table.
+The run then took 17.8 minutes in ``.ci/run`` on a clean clone. Against
+the run before the change, no static error of a sample moved by more than
+0.1 uV and no trim step by more than 0.06 uV (the sign-off's values table of
+both runs), and the other figures of ``trim`` read the same.
