@@ -40,7 +40,6 @@ SIGMAS = 4
 FIGURE = re.compile(r"(\w+)\s*=\s*(\S+)")
 
 
-
 def log(text):
     print(f"hold_narrow: {text}", file=sys.stderr, flush=True)
 
@@ -100,10 +99,8 @@ def kit_devices(cells, cell, path, nets):
         model, connections = plain[-1], plain[:-1]
         local = [nets.get(net, f"{path[-1]}_{net}" if path else net)
                  for net in connections]
-        params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
         if model in (PMOS, NMOS):
-            devices.append({"path": path + [name], "model": model,
-                            "nets": local, "params": params})
+            devices.append({"path": path + [name], "model": model, "nets": local})
         elif model in cells:
             child_ports = cells[model][0]
             if len(child_ports) != len(local):

@@ -10,6 +10,9 @@ import resource
 import subprocess
 import sys
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from spicerun import SPICEINIT  # noqa: E402
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TESTER = ROOT / "tester" / "colbuf_tester.py"
 
@@ -47,14 +50,6 @@ FAR_END = f"line{SECTIONS}"
 DRAW_BEGIN = "draw listing begin"
 DRAW_END = "draw listing end"
 
-# Write this start-up file into the run folder, because ngspice reads it
-# from there and the kit's models need the hsa compatibility mode.
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
 
 MEASURE = re.compile(
     r"(?P<name>\w+)\s*=\s*(?P<value>\S+)\s+from=\s*(?P<start>\S+)"
