@@ -16,10 +16,12 @@ SIGNOFF_FLAGS ?=
 # Private HOME for xschem, which keeps its state there
 XSCHEM_HOME := $(CURDIR)/build/xschem/home
 
-.PHONY: all netlist layout layout-png test signoff crossings check clean
+OSDI := build/model/colbuf.osdi
+
+.PHONY: all netlist layout layout-png model test signoff crossings check clean
 .DELETE_ON_ERROR:
 
-all: netlist
+all: netlist model
 
 # Leaf netlists, each a .subckt with the port order of its symbol
 build/xschem/%.spice: xschem/%.sch xschem/%.sym
@@ -33,6 +35,13 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 netlist: $(LEAVES)
 	python3 scripts/assemble_netlist.py --schematics xschem --leaves build/xschem \
 	  --top spice/colbuf.spice --out $(FLAT)
+
+# Compile the behaviour model
+model: $(OSDI)
+
+$(OSDI): model/colbuf.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 
 # Draw the buffer with the sizes of LAYOUT_NETLIST, which make netlist writes
 # Magic goes on after a script error, so the GDS is removed first and must be there again at the end.
@@ -52,7 +61,7 @@ test:
 	python3 -m pytest -q tests
 
 # Run every configuration, then fail on any FAIL or ERROR verdict
-signoff: netlist layout
+signoff: netlist layout model
 	@test -n "$(CONFIGS)" || { echo "no signoff configuration in signoff/" >&2; exit 1; }
 	@mkdir -p build/signoff
 	@status=0; \
