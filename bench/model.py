@@ -32,13 +32,23 @@ UP_CODES = (33, 34, 36, 40, 48)
 DOWN_CODES = (24, 0, 63)
 GUESS_STEP = 0.9e-3
 
-# Fitted parameters, with their first guesses; the positive ones are fitted in logs
+# Fitted parameters in the order of the fits
 STATIC = ("source_pair", "source_span", "sink_pair", "sink_span", "source_shunt",
           "source_shunt_limit", "sink_shunt", "sink_shunt_limit")
 ENDS = ("source_level", "sink_level", "source_boost", "source_boost_on",
         "sink_boost", "sink_boost_on")
-DYNAMIC = ("source_gate_cap", "sink_gate_cap", "gate_spec", "source_off", "sink_off",
-           "source_release", "sink_release", "rail_width", "damping")
+DYNAMIC = ("source_gate_cap", "sink_gate_cap", "source_off", "sink_off",
+           "source_release", "sink_release", "rail_width", "source_damping",
+           "sink_damping", "source_push", "fold_cap", "fold_depth")
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+
+# Gate voltage error that weighs as much as the current floor
+GATE_VOLTS = 0.01
+
+# Parameters that may change sign, fitted in steps of these sizes; the
+# others are fitted in logs across their bounds
 SIGNED = {"centre", "source_rest", "sink_rest", "source_level", "sink_level",
           "level_slope", "level_curve"}
 SCALE = {"centre": 1e-3, "source_rest": 10e-6, "sink_rest": 10e-6,
@@ -54,9 +64,12 @@ BOUNDS = {"centre": (-30e-3, 30e-3), "source_pair": (50e-6, 50e-3), "sink_pair":
           "source_boost": (1e-6, 1.0), "sink_boost": (1e-6, 1.0),
           "source_boost_on": (0.3, 3.0), "sink_boost_on": (0.3, 3.0),
           "source_gate_cap": (1e-12, 100e-9), "sink_gate_cap": (1e-12, 100e-9),
-          "gate_spec": (0.1e-6, 10e-3), "source_off": (0.02, 3.0), "sink_off": (0.02, 3.0),
+          "source_off": (0.02, 3.0), "sink_off": (0.02, 3.0),
           "source_release": (0.1e-6, 10e-3), "sink_release": (0.1e-6, 10e-3),
-          "rail_width": (5e-3, 1.0), "damping": (1e-12, 10e-9)}
+          "rail_width": (5e-3, 1.0), "source_damping": (1e-12, 10e-9),
+          "sink_damping": (1e-12, 10e-9),
+          "source_push": (1e-6, 20e-3),
+          "fold_cap": (1e-12, 10e-9), "fold_depth": (0.05, 5.0)}
 
 # Finite-difference step of the fits, large enough to rise above the
 # simulator's timestep noise
@@ -88,6 +101,12 @@ class Bench:
         return (f".temp {temp}\n.param vdd={self.vdd}\n"
                 f".model {MODEL_NAME} colbuf {card}")
 
+    def gates(self, model):
+        """Probes of the gates of MP and MN, or of the model's gate states."""
+        if model is None:
+            return "v(xbuf.gp) v(xbuf.gn)"
+        return "v(nbuf#GP) v(nbuf#GN)"
+
     def buffer(self, model, line=TRANSISTORS):
         if model is None:
             return line
@@ -99,7 +118,10 @@ class Bench:
             "* INCLUDES": self.includes(model),
             "* BUFFER": self.buffer(model),
             "* RUNS": loader + wrdata_name(runs),
-        })
+        }).replace("GATES", self.gates(model))
+        if model is not None:
+            # Keep every vector, because a save list cannot name the model's inner nodes
+            text = "\n".join(line for line in text.splitlines() if not line.startswith("save "))
         for line, replacement in (sources or {}).items():
             if text.count(line + "\n") != 1:
                 raise BenchError(f"{FORCED} holds no single '{line}' line")
@@ -119,9 +141,9 @@ class Bench:
     # Runs of the forced output
     def static_mid_runs(self):
         return (f"alter vforce dc = {self.mid}\n"
-                "dc vdiff -0.3 -0.04 0.02\nwrdata mid_1 i(vforce) i(vsup)\n"
-                "dc vdiff -0.03 0.03 0.002\nwrdata mid_2 i(vforce) i(vsup)\n"
-                "dc vdiff 0.04 0.3 0.02\nwrdata mid_3 i(vforce) i(vsup)\n")
+                "dc vdiff -0.3 -0.04 0.02\nwrdata mid_1 i(vforce) i(vsup) GATES\n"
+                "dc vdiff -0.03 0.03 0.002\nwrdata mid_2 i(vforce) i(vsup) GATES\n"
+                "dc vdiff 0.04 0.3 0.02\nwrdata mid_3 i(vforce) i(vsup) GATES\n")
 
     def static_ends_runs(self):
         span = self.top - LOW_LEVEL
@@ -194,7 +216,7 @@ class Bench:
                 "vdiff in shifted dc 0": f"vdiff in shifted dc 0 pwl({' '.join(points)})"}
 
     def dynamic_runs(self):
-        return "tran 5n 48u 0 5n\nwrdata dynamic v(out) v(in) i(vforce)\n"
+        return "tran 5n 48u 0 5n\nwrdata dynamic v(out) v(in) i(vforce) GATES\n"
 
     # Running
     def launch(self, name, text):
@@ -234,9 +256,9 @@ def wrdata_name(text):
 
 
 def sweep(bench, stems):
-    """Offset, output current and supply current of joined sweeps."""
+    """Offset, output current, supply current and gate voltages of joined sweeps."""
     data = numpy.vstack([bench.read(stem) for stem in stems])
-    return data[:, 0], data[:, 1], -data[:, 3]
+    return data[:, 0], data[:, 1], -data[:, 3], data[:, 5], data[:, 7]
 
 
 def crossing(x, y):
@@ -305,9 +327,11 @@ def first_guess(mid_x, mid_i):
         "source_level": 0.1, "sink_level": 0.1,
         "source_boost": 2e-3, "source_boost_on": 1.2,
         "sink_boost": 2e-3, "sink_boost_on": 1.2,
-        "source_gate_cap": 500e-12, "sink_gate_cap": 500e-12, "gate_spec": 20e-6,
-        "source_off": 0.5, "sink_off": 0.5, "damping": 300e-12,
-        "source_release": 20e-6, "sink_release": 20e-6, "rail_width": 0.1,
+        "source_gate_cap": 300e-12, "sink_gate_cap": 300e-12,
+        "source_off": 0.5, "sink_off": 0.5,
+        "source_damping": 300e-12, "sink_damping": 300e-12,
+        "source_push": 1e-3, "fold_cap": 150e-12, "fold_depth": 1.5,
+        "source_release": 300e-6, "sink_release": 300e-6, "rail_width": 0.05,
         "level_slope": 0.0, "level_curve": 0.0,
     }
 
@@ -325,7 +349,7 @@ def measure(bench):
         bench.launch("step_transistors", bench.step()),
     ]
     outputs = bench.collect(launched)
-    mid_x, mid_i, mid_supply = sweep(bench, ("mid_1", "mid_2", "mid_3"))
+    mid_x, mid_i, mid_supply, mid_gp, mid_gn = sweep(bench, ("mid_1", "mid_2", "mid_3"))
     ends = [bench.read(f"ends_{k}") for k in range(1, 5)]
     levels = [bench.read(f"level_{k}") for k in (1, 2)]
     dynamic = bench.read("dynamic")
@@ -341,7 +365,8 @@ def measure(bench):
     rise, fall = settle(outputs["step_transistors"], "step_transistors.sp")
     log(f"transistors settle in {rise:.3f} us rising and {fall:.3f} us falling")
 
-    return {"mid_x": mid_x, "mid_i": mid_i, "mid_supply": mid_supply, "ends": ends, "levels": levels,
+    return {"mid_x": mid_x, "mid_i": mid_i, "mid_supply": mid_supply,
+            "mid_source_gate": bench.vdd - mid_gp, "mid_sink_gate": mid_gn, "ends": ends, "levels": levels,
             "dynamic": dynamic, "centres": centres, "rise": rise, "fall": fall}
 
 
@@ -359,6 +384,7 @@ def fit_model(bench, data):
     if standing <= 0:
         raise BenchError("the supply current shows no standing current at rest")
     model["idle"] = max(lowest - 1e-6, 1e-7)
+
     def with_rest(candidate):
         # Drive each gate to the standing current through its shunt
         for side in ("source", "sink"):
@@ -366,19 +392,26 @@ def fit_model(bench, data):
             candidate[f"{side}_rest"] = standing + limit * math.tanh(
                 candidate[f"{side}_shunt"] * standing / limit)
         return candidate
+
     def static_mid(candidate):
         bench.model_run("mid", with_rest(candidate))
-        _, current, _ = sweep(bench, ("mid_1", "mid_2", "mid_3"))
+        _, current, _, _, _ = sweep(bench, ("mid_1", "mid_2", "mid_3"))
         return weighted(current, mid_i, 2e-6)
+
     model = with_rest(fit(bench, model, STATIC, static_mid, "static curve at mid level"))
     log(f"standing current {1e6 * standing:.2f} uA in each output device")
 
+    # Fit each output device's current against its gate voltage
+    thresholds = gate_law(data, model, standing)
+
     # Fit the boost and the level dependence of the limits
+
     def static_ends(candidate):
         bench.model_run("ends", candidate)
         residuals = [weighted(bench.read(f"ends_{k}")[:, 1], ends[k - 1][:, 1], 10e-6)
                      for k in range(1, 5)]
         return numpy.concatenate(residuals)
+
     model = fit(bench, model, ENDS, static_ends, "limits and boost at the ends")
 
     # Place the centre at the measured crossings of three levels
@@ -389,7 +422,7 @@ def fit_model(bench, data):
         bench.model_run("level", model)
         low, high = bench.read("level_1"), bench.read("level_2")
         bench.model_run("mid", model)
-        mid_model_x, mid_model_i, _ = sweep(bench, ("mid_1", "mid_2", "mid_3"))
+        mid_model_x, mid_model_i, _, _, _ = sweep(bench, ("mid_1", "mid_2", "mid_3"))
         found = [crossing(low[:, 0], low[:, 1]), crossing(mid_model_x, mid_model_i),
                  crossing(high[:, 0], high[:, 1])]
         error = numpy.array(measured) - numpy.array(found)
@@ -401,25 +434,58 @@ def fit_model(bench, data):
 
     # Take the bit weights from the measured centres
     for bit in range(5):
-        code = MID_CODE + (1 << bit)
-        if code in centres:
-            model[f"bit{bit}"] = centres[code] - centres[MID_CODE]
-        else:
-            lower = MID_CODE + (1 << (bit - 1))
-            model[f"bit{bit}"] = 2 * (centres[lower] - centres[MID_CODE])
+        model[f"bit{bit}"] = centres[MID_CODE + (1 << bit)] - centres[MID_CODE]
     model["bit5"] = centres[MID_CODE] - centres[0]
 
-    # Fit the gate lag and the damping on the forced transients
+    # Fit the gate lag and the damping on the forced transients, against
+    # the current and both gate voltages
     times = dynamic[:, 0]
     measured_current = dynamic[:, 5]
+    measured_gates = (bench.vdd - dynamic[:, 7], dynamic[:, 9])
+
     def dynamic_fit(candidate):
         bench.model_run("dynamic", candidate)
         forced = bench.read("dynamic")
         current = numpy.interp(times, forced[:, 0], forced[:, 5])
-        return weighted(current, measured_current, 10e-6)[::4]
+        residuals = [weighted(current, measured_current, 10e-6)]
+        for column, side, measured in ((7, "source", measured_gates[0]), (9, "sink", measured_gates[1])):
+            gate = numpy.interp(times, forced[:, 0], forced[:, column]) + thresholds[side]
+            residuals.append((gate - measured) / GATE_VOLTS)
+        return numpy.concatenate(residuals)[::4]
+
     model = fit(bench, model, DYNAMIC, dynamic_fit, "gate lag and damping")
 
     return model
+
+
+def gate_law(data, model, standing):
+    """Diode law of MP and MN from the static sweep; returns their thresholds."""
+    thermal = BOLTZMANN * (float(os.environ["SIGNOFF_TEMP"]) + 273.15) / CHARGE
+    x, current = data["mid_x"], data["mid_i"]
+    centre = model["centre"]
+    sides = {"source": (x >= centre + 0.01, current, data["mid_source_gate"]),
+             "sink": (x <= centre - 0.01, -current, data["mid_sink_gate"])}
+    thresholds = {}
+    for side, (chosen, flowing, gate) in sides.items():
+        volts = numpy.append(gate[chosen], numpy.interp(centre, x, gate))
+        amps = numpy.append(flowing[chosen], standing)
+        keep = amps > 0.5e-6
+        volts, amps = volts[keep], amps[keep]
+        if len(amps) < 4:
+            raise BenchError(f"too few points on the {side} side for its gate law")
+        def error(values):
+            spec, threshold, slope = math.exp(values[0]), values[1], values[2]
+            law = spec * numpy.log1p(numpy.exp((volts - threshold) / (2 * slope * thermal))) ** 2
+            return numpy.log(law / amps)
+        result = least_squares(error, [math.log(30e-6), float(numpy.median(volts)), 1.4],
+                               bounds=([math.log(0.1e-6), 0.0, 0.8], [math.log(10e-3), 3.0, 4.0]))
+        model[f"{side}_gate_spec"] = math.exp(result.x[0])
+        model[f"{side}_gate_slope"] = result.x[2]
+        thresholds[side] = result.x[1]
+        worst = float(numpy.max(numpy.abs(result.fun)))
+        log(f"{side} gate law: threshold {result.x[1]:.3f} V, slope {result.x[2]:.2f}, "
+            f"worst current error {100 * (math.exp(worst) - 1):.0f} %")
+    return thresholds
 
 
 def settle(output, name):
@@ -468,7 +534,7 @@ def main():
     (folder / "colbuf_model.lib").write_text(
         f"* Behaviour model fitted by bench/model.py at {os.environ.get('SIGNOFF_CORNER', 'this corner')}\n"
         f".model {MODEL_NAME} colbuf {card}\n")
-    log(f"model card in {folder / 'colbuf_model.lib'}")
+    log(f"model card in {folder / 'colbuf_model.lib'}: {card}")
 
     lsb = sum(model[f"bit{bit}"] for bit in range(BITS)) / (2 ** BITS - 1)
     figures = {
@@ -481,7 +547,7 @@ def main():
         "centre_mv": 1e3 * model["centre"],
         "source_max_ua": 1e6 * (model["source_pair"] + model["source_rest"]),
         "sink_max_ua": 1e6 * (model["sink_pair"] + model["sink_rest"]),
-        "damping_pf": 1e12 * model["damping"],
+        "damping_pf": 1e12 * model["source_damping"],
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -25,7 +25,7 @@ vt5 t5 0 {vdd}
 
 .control
 set num_threads=1
-save i(vforce) i(vsup) v(in) v(out)
+save i(vforce) i(vsup) v(in) v(out) GATES
 * RUNS
 .endc
 
