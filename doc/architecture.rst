@@ -189,3 +189,40 @@ supply current. The two feeders share one cascode stack of 6 um, which has
 the geometry of the reference cascode and puts the feeders at the
 reference's drain voltage. One unit more of standing current at GP raises
 the idle current by about 0.4 uA at tt (op, schematic).
+
+Behaviour model
+---------------
+
+``model/colbuf.va`` has the pins of ``colbuf`` in the same order and is
+compiled by OpenVAF (``make model``). It uses smooth functions and ``ddt``
+only. Each side of the output stage is one gate state, the overdrive of MP
+or MN above its threshold, charged by the comparator drive:
+
+* the drive of each side is the pair current steered by the input, less the
+  reference, plus the standing current and the boost at large steps
+  (``source_pair * tanh(vd / source_span) + source_rest + boost``);
+* the gate node carries the mirror diode's current, its current-limited
+  shunt and a clamp at the rail, and a gate capacitance referred to the
+  output current;
+* the current that turns a gate off is limited (``source_release``,
+  ``sink_release``), and on the sink side the part of it that the gate
+  cannot take pulls the fold node away, which must be refilled before any
+  drive reaches GN again;
+* the damping capacitors take the output's slope into both sides, and the
+  current that they add to a side is limited;
+* the output current is the diode law of each side times a factor for the
+  output level, and ``vd`` is the input less the output less the offset,
+  which holds the trim bit weights, the centre at mid code and its change
+  with the output level.
+
+The ``model`` bench fits every parameter at the corner that it runs, from
+the transistors through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``: DC
+sweeps with OUT forced give the static curve, the standing current (from
+the supply current), the diode laws (from the gate voltages of MP and MN),
+the current limits and boost at the ends of the range, the centre at three
+levels and the centre at nine trim codes. Forced-output transients give the
+gate capacitances, off depths, turn-off limits, damping and fold node,
+fitted against the output current and both gate voltages. The bench then
+runs the ``step`` deck on the transistors and on the model, prints both
+settling times and ``settle_err_pct``, and writes the fitted card to its run
+folder as ``colbuf_model.lib``.

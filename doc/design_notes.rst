@@ -858,3 +858,55 @@ The run then took 17.8 minutes in ``.ci/run`` on a clean clone. Against
 the run before the change, no static error of a sample moved by more than
 0.1 uV and no trim step by more than 0.06 uV (the sign-off's values table of
 both runs), and the other figures of ``trim`` read the same.
+
+Behaviour model against the transistors' settling
+-------------------------------------------------
+
+The ``model`` bench fits the Verilog-A model at each corner and compares the
+far-end settling of the model and the transistors on the ``step`` case. The
+specification asks for agreement within 10 %. The transistors settle in
+2.37 us rising and 2.72 us falling at tt (extracted), and most of that time
+is spent after slewing: the far end overshoots by 28 mV, the sink side's
+gate needs 0.4 us to come back from the rail, the output undershoots by
+8 mV and the source side's gate comes back as slowly. The figure therefore
+depends on how deep each gate is driven off and how fast it returns, and
+the model was rebuilt five times around that.
+
+1. One gate lag per side with a fitted diode law and no standing current
+   left both gates at the rail at rest. The model settled in 1.76 and
+   1.66 us (tt), 39 % short.
+2. The standing current of the output devices, read from the supply current
+   of the static sweep, the shunts beside the mirror diodes, a limit on the
+   current that turns a gate off and a soft rail gave 1.70 and 1.76 us at
+   tt, and 31 % and 45 % short at ss_cold and ff_hot. The damping current
+   still turned the opposite side on through the whole slew, so the model
+   drew a crowbar current where the transistors do not.
+3. Damping currents that can cut a pair branch off but never reverse it,
+   fitted with two forced slews across the level range, gave 0.93 and
+   2.22 us (tt). The forced slews could not be matched (weighted error 4.1
+   against 2.4 without them) and pulled the gate parameters away from the
+   small-signal segments.
+4. Forcing the output along the transistors' own step and fitting on that
+   current as well gave 1.29 and 4.65 us (tt). The least-squares fit stopped
+   at gate capacitances of several nanofarads and off depths of 2.8 V, far
+   from any physical value, so this excitation was dropped.
+5. The gate voltages of MP and MN were then probed in every forced run. The
+   diode law of each side now comes from the static sweep's gate voltages
+   (threshold 0.89 V and 0.69 V, slope factors 1.5 and 1.4 at tt, within
+   9 % in current), so the model's gate states are the real overdrives, and
+   the dynamic fit weighs a 10 mV gate error like a 5 % current error. The
+   sink side got a fold node that must be refilled before drive reaches its
+   gate again (the transistors' DX falls by 1.6 V when the sink side is
+   held off, and GN stays at the rail for 0.8 us after the input
+   reverses), and the damping got separate values for the two sides with a
+   limit only on the current that it adds. The model settles in 1.99 and
+   2.42 us at tt, 1.37 and 2.38 us at ss_cold and 2.32 and 2.10 us at
+   ff_hot (``model``, extracted), that is 16 %, 45 % and 24 % apart.
+
+The static part of the model holds: the offset, trim bit weights and level
+dependence are taken from the transistors at each corner, and the long
+records use only these. ``model_settle`` stays open with its best figure,
+16 % at tt. The remaining difference is in the slew itself: with the input
+far from the output, the transistors' boost and crowbar currents through
+both output devices last for about 0.3 us, which no forced excitation that
+the fit could match reproduces.
