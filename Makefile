@@ -12,11 +12,12 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 GDS := build/layout/colbuf.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF_FLAGS ?=
+DATASHEET_FLAGS ?=
 
 # Private HOME for xschem, which keeps its state there
 XSCHEM_HOME := $(CURDIR)/build/xschem/home
 
-.PHONY: all netlist layout layout-png test signoff crossings check clean
+.PHONY: all netlist layout layout-png test signoff crossings datasheet check clean
 .DELETE_ON_ERROR:
 
 all: netlist
@@ -74,6 +75,10 @@ signoff: netlist layout
 # Run the short benches at the crossings of the corners, outside CI
 crossings: netlist
 	python3 scripts/crossings.py
+
+# Write the datasheet's table and plots from the last sign-off run
+datasheet:
+	python3 scripts/datasheet.py $(DATASHEET_FLAGS)
 
 check:
 	$(MAKE) test

@@ -14,7 +14,7 @@ output holds without a limit cycle, and a current-limited shunt of fingers
 of the mirror diodes' width keeps the output devices from copying most of it.
 Two small devices gated by IN pull GP or GN during a large step and are off
 at rest. A 6-bit current DAC moves both edges together to cancel the offset,
-and a production tester picks its code. The design is described in `doc/architecture.rst`.
+and a production tester picks its code. The design is described in `doc/architecture.rst`, and `doc/datasheet.rst` is the user guide.
 
 ```
  IBIAS --> [colbuf_bias] NT PC PU PW ND ------------------------------+
@@ -113,8 +113,9 @@ specification. Only a run whose last line is `SIGNOFF PASS` is signed off;
 | `make signoff` | netlists the xschem cells, draws the layout and runs both sign-off configurations (about 18 minutes on 8 cores) |
 | `make layout` | draws the buffer in Magic from the netlist into `build/layout/colbuf.gds` |
 | `make layout-png` | writes the picture `doc/layout.png` |
+| `make datasheet` | writes the datasheet's table `doc/datasheet_table.rst` and its plots in `doc/plots/` from the last sign-off run in a few minutes, or from another run with `DATASHEET_FLAGS=--signoff-dir=DIR` |
 | `make crossings` | runs the short benches once at the corner crossings, outside CI; results in `doc/crossings.rst` |
-| `make test` | runs the pytest cases of the tester and of the trim bench's measurements |
+| `make test` | runs the pytest cases of the tester, of the trim bench's measurements and of the datasheet script |
 | `make check` | both, as CI does |
 | `.ci/run` | installs what CI needs, runs `make check` with an empty HOME and prints `signoff/pending` |
 
@@ -132,6 +133,7 @@ CI wall time on 8 cores was 18 minutes 27 seconds for the whole of `.ci/run` on 
 | `tester/` | production trim tester |
 | `tests/` | pytest cases, with their inputs in `tests/cases/` |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
+| `doc/datasheet.rst` | user guide with pins, operating conditions, the generated characteristics table, plots, trim procedure and application notes |
 | `doc/architecture.rst` | the comparator path, its cascodes, damping and budgets |
 | `doc/design_review.rst` | review faults and the runs that cover them |
 | `doc/crossings.rst` | the crossing runs and their figures |
