@@ -31,7 +31,7 @@ and a production tester picks its code. The design is described in `doc/architec
 | Pin | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 4.5 to 5.5 V |
-| IBIAS | input | 1 uA bias current into the pin (the pin sits near 0.8 V) |
+| IBIAS | input | 1 uA bias current into the pin, which sits one NMOS gate-source voltage above VSS (about 0.9 V at tt) |
 | IN | input | gamma tap, 1.5 V to VDD-0.5 V |
 | OUT | output | column line drive |
 | TRIM0 to TRIM5 | input | static trim code at VDD or VSS levels, offset binary, mid code 100000 |
