@@ -858,3 +858,83 @@ The run then took 17.8 minutes in ``.ci/run`` on a clean clone. Against
 the run before the change, no static error of a sample moved by more than
 0.1 uV and no trim step by more than 0.06 uV (the sign-off's values table of
 both runs), and the other figures of ``trim`` read the same.
+
+Error over the level range
+--------------------------
+
+Within one trimmed part the error after trim changed by up to 2.80 mV
+between 1.5 V and 4.5 V, and by 2.32 mV on average over the 20 samples
+(``trim``, tt, schematic, largest less smallest error of each sample over
+the seven levels, both directions). At rest MP and MN run in weak inversion,
+where drain-induced barrier lowering makes their current follow the drain
+voltage. At its rest gate voltage MP carried 3.13 uA with its drain at 1.5 V
+and 1.37 uA at 3.5 V, and MN carried 1.01 uA at 1.2 V and 2.04 uA at 3.2 V
+(DC, nominal devices, tt). As OUT rises MP loses current and MN gains it,
+and the loop restores the balance by moving the currents of GP and GN, which
+takes an input offset. The offset therefore scales with the standing current
+of the comparator nodes. Ideal sources that held the drains of MP and MN at 3 V and passed
+their currents on to OUT brought the change from 1.92 to 0.04 mV over 2.0
+to 4.5 V. Holding only the drain of MP left 0.79 mV, and holding only that
+of MN left 1.14 mV (DC, nominal devices, tt).
+
+A larger shunt does not help. The shunt and the diode share every current of
+their node in one ratio, so the node must still change its current by the
+same fraction. Twice the shunt fingers on both nodes left the change at
+2.36 mV against 2.37 mV (DC, nominal devices, tt).
+
+Two-unit overlap
+----------------
+
+The sinks of ``colbuf_cmpp`` went from six to four DAC units and the fixed
+DAC current from seven to six units, so both edges sit two units inside the
+balance current at mid code. The change over the level range fell by a
+fifth rather than by a third. The runs draw other samples than the runs
+before, since the netlist has three devices fewer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (schematic, tt)
+     - Bench
+     - Three units
+     - Two units
+   * - Change of the error over the levels, nominal devices
+     - DC deck
+     - 2.37 mV
+     - 1.93 mV
+   * - Change of the error over the levels, worst and mean of 20 samples
+     - ``trim``
+     - 2.80 and 2.32 mV
+     - 2.58 and 1.93 mV
+   * - Idle current of the 20 trimmed samples
+     - ``trim``
+     - 13.79 to 16.64 uA
+     - 13.27 to 15.13 uA
+   * - Static error after trim, worst sample
+     - ``trim``
+     - 1.83 mV
+     - 1.73 mV
+   * - Quiescent current
+     - ``iq``
+     - 14.74 uA
+     - 13.99 uA
+   * - Settling, rising and falling
+     - ``step``
+     - 1.67 and 2.25 us
+     - 1.76 and 2.38 us
+   * - Hold ripple, 10 pF and line, no pulse
+     - ``hold``
+     - 0.0007 and 0.029 mV
+     - 0.0011 and 0.036 mV
+   * - Hold ripple with the zone closed, 10 pF and line, no pulse
+     - ``hold_narrow``
+     - 0.0009 and 0.019 mV
+     - 0.0006 and 0.023 mV
+   * - Trim step and zone centre at mid code
+     - ``trimdac``
+     - 0.86 to 0.96 mV, -0.11 mV
+     - 0.86 to 0.96 mV, -0.21 mV
+
+Continued at that rate, even no overlap at all would leave about 1 mV, and
+mismatch would leave many samples without standing current at one node long
+before. The cells keep the three-unit overlap.
