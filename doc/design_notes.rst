@@ -938,3 +938,133 @@ before, since the netlist has three devices fewer.
 Continued at that rate, even no overlap at all would leave about 1 mV, and
 mismatch would leave many samples without standing current at one node long
 before. The cells keep the three-unit overlap.
+
+Output devices held at one drain voltage
+----------------------------------------
+
+MP and MN were made to drive OUT through cascodes. A PMOS cascode of MP's
+size with its gate on PW held MP near 0.2 V of VSD, and an NMOS cascode of
+50/0.5 with its gate on NT held MN near 0.5 V of VDS. ``colbuf_output``
+gained a PW port.
+
+The cascodes alone brought the change over the levels to 0.21 mV, but the
+rising step and both hold rows on the line failed at tt (``step``, ``hold``
+and ``hold_narrow``, schematic). PW leaves MP's cascode about 1 V of VSG,
+which limits the rising slew current to about 80 uA, and ``step`` read
+8.89 us. At a held drain voltage MP and MN carried 0.56 uA at rest instead
+of 1.72 uA (operating point, nominal devices, tt), so the zone widened from
+1.17 to 3.50 mV (``trimdac``) and the hold on the line rippled by 3.34 mV
+with two pulses. A cascode four times as
+wide still read 5.2 us (hand-run ``step`` deck, tt, schematic).
+
+Three further changes mended these rows on the schematic.
+
+* A bypass beside each cascode had its gate on GP or GN. Its VSG falls short
+  of that of MP or MN by their drain voltage, so it stays off at rest and
+  carries the slewing current once GP or GN swings. It must stay narrow,
+  since its gate loads GP or GN. With bypasses of 80/0.5 and 25/0.5 the
+  10 pF hold at ss_passives_low rang at 7.36 mV with 27 pulses (``hold`` in
+  the crossing runs, schematic). Bypasses of 20 and 6 um gave 0.45 mV, and
+  10 and 3 um gave 0.27 mV (hand-run ``hold`` decks).
+* MPD and MND were made three times as long (0.42/4.5 and 0.42/9), while
+  the shunt fingers kept their lengths. MP and MN lost at their held drain
+  voltage the gain that barrier lowering had given them at high drain
+  voltage, and with the old diodes the falling step read 2.71 us at tt
+  (hand-run ``step`` deck, schematic).
+* The shunts got half their fingers, 14 of 0.42/1.5 and two devices of
+  eight of 0.42/3, which brought the standing current in MP and MN back to
+  1.25 uA (operating point, nominal devices, tt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (schematic)
+     - Bench
+     - Before, tt
+     - Cascodes alone, tt
+     - Bypasses, tt
+     - Bypasses, ss_cold
+     - Bypasses, ff_hot
+   * - Change of the error over the levels, worst and mean of 20 samples
+     - ``trim``
+     - 2.80 and 2.32 mV
+     - 0.21 and 0.11 mV
+     - 0.16 and 0.07 mV
+     - 0.08 and 0.04 mV
+     - 0.24 and 0.15 mV
+   * - Idle current of the 20 trimmed samples
+     - ``trim``
+     - 13.79 to 16.64 uA
+     - 13.19 to 14.16 uA
+     - 13.54 to 15.54 uA
+     - 13.08 to 15.26 uA
+     - 14.14 to 16.11 uA
+   * - Static error after trim, worst sample
+     - ``trim``
+     - 1.83 mV
+     - 0.50 mV
+     - 0.57 mV
+     - 0.87 mV
+     - 1.19 mV
+   * - Quiescent current
+     - ``iq``
+     - 14.74 uA
+     - 13.51 uA
+     - 14.21 uA
+     - 13.66 uA
+     - 14.85 uA
+   * - Settling, rising and falling
+     - ``step``
+     - 1.67 and 2.25 us
+     - 8.89 and 2.74 us
+     - 1.74 and 2.21 us
+     - 1.74 and 1.60 us
+     - 1.89 and 2.31 us
+   * - Hold ripple, 10 pF and line
+     - ``hold``
+     - 0.0007 and 0.029 mV
+     - 0.095 and 3.34 mV, 2 pulses
+     - 0.0064 and 0.061 mV
+     - 0.014 and 0.040 mV
+     - 0.011 and 0.071 mV
+   * - Hold ripple with the zone closed, 10 pF and line
+     - ``hold_narrow``
+     - 0.0009 and 0.019 mV
+     - 0.021 and 1.46 mV, 2 pulses
+     - 0.0075 and 0.055 mV
+     - 0.0074 and 0.036 mV
+     - 0.012 and 0.064 mV
+   * - Trim step
+     - ``trimdac``
+     - 0.86 to 0.96 mV
+     - 0.86 to 0.96 mV
+     - 0.86 to 0.96 mV
+     - 0.67 to 0.76 mV
+     - 1.07 to 1.20 mV
+   * - Zone centre at mid code
+     - ``trimdac``
+     - -0.11 mV
+     - -0.26 mV
+     - -0.05 mV
+     - -0.03 mV
+     - -0.18 mV
+
+On the schematic no hold row of this circuit counted a pulse, and
+``function`` found no miss at the three corners. In the crossing runs
+(schematic) the slowest step was 2.59 us, falling at ff_passives_high, and
+the 10 pF hold at ss_passives_low rippled by 0.27 mV with no pulse, against
+0.0006 mV before (hand-run deck of the same bench). The idle current of one
+ff_hot sample was 16.11 uA, where the row judges tt only.
+
+The drawn cell did not hold. The layout script drew the circuit, and the
+drawing matched its schematic (``signoff extract``), but on the extracted
+netlist the 10 pF hold rang at 1.23, 7.96 and 2.07 mV with 3, 32 and 6
+pulses at tt, ss_cold and ff_hot (``hold``, extracted). ``step`` read at
+most 2.85 us, and the line and ``hold_narrow`` rows were met. The wiring put
+75 fF on GP, 72 fF on GN, 123 fF on the drain of MP and 97 fF on the drain
+of MN. The same four capacitances added to the schematic gave 1.52 mV with
+five pulses at ss_cold, against 0.28 mV for the two drain nodes alone and
+0.096 mV for GP and GN alone (hand-run ``hold`` decks). The circuit was
+taken out again. The cascodes need a drawn cell that keeps both drain nodes
+and the bypass gates small, or more phase margin on 10 pF, before they can
+go in.
