@@ -1068,6 +1068,7 @@ five pulses at ss_cold, against 0.28 mV for the two drain nodes alone and
 taken out again. The cascodes need a drawn cell that keeps both drain nodes
 and the bypass gates small, or more phase margin on 10 pF, before they can
 go in.
+
 Behaviour model against the transistors' settling
 -------------------------------------------------
 
