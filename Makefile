@@ -12,13 +12,15 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 GDS := build/layout/colbuf.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF_FLAGS ?=
+RECORDS_FLAGS ?=
+TRIM_DIR ?= build/signoff/colbuf/spec/trim
 
 # Private HOME for xschem, which keeps its state there
 XSCHEM_HOME := $(CURDIR)/build/xschem/home
 
 OSDI := build/model/colbuf.osdi
 
-.PHONY: all netlist layout layout-png model test signoff crossings check clean
+.PHONY: all netlist layout layout-png model test signoff crossings linearity yield check clean
 .DELETE_ON_ERROR:
 
 all: netlist model
@@ -83,6 +85,14 @@ signoff: netlist layout model
 # Run the short benches at the crossings of the corners, outside CI
 crossings: netlist
 	python3 scripts/crossings.py
+
+# Long records of the behaviour model, outside CI
+# The fits at each corner simulate the drawn cell, so the netlist and the layout come first.
+linearity: netlist layout model
+	python3 scripts/records.py linearity $(RECORDS_FLAGS)
+
+yield: netlist layout model
+	python3 scripts/records.py yield --trim-dir $(TRIM_DIR) $(RECORDS_FLAGS)
 
 check:
 	$(MAKE) test
