@@ -678,7 +678,7 @@ def yield_record(arguments, cards, corners):
         "and bit weights scaled by its step over the samples' mean step",
         "Each part is trimmed by tester/colbuf_tester.py at the corner itself and checked "
         "at 1.5 V to VDD-0.5 V in 0.5 V steps, rising then falling",
-        "worst_mv is the largest |error| of a part, and the last three columns are over the parts",
+        "worst_mv, median_mv and p99_mv are taken over the largest |error| of each part",
     ]
     write_csv(SUMMARIES / "yield.csv", comments,
               ("corner", "parts", "within_4mv", "fraction", "worst_mv", "median_mv", "p99_mv"),
@@ -695,7 +695,7 @@ def yield_record(arguments, cards, corners):
     axes.set_xlabel("worst |Vout(far) - Vin| of a part after trim (mV)")
     axes.set_ylabel("parts")
     axes.set_title(f"make yield: colbuf.va model, commit {head_commit()}, seed {SEED}\n"
-                   "independent normal draws from the trimmed transistor samples", fontsize=9)
+                   f"independent normal draws from the trimmed samples of\n{run}", fontsize=8)
     axes.legend(fontsize=7)
     figure.tight_layout()
     save_plot(figure, PLOTS / "yield.png")
