@@ -60,7 +60,9 @@ class RecordError(RuntimeError):
 
 
 def log(text):
-    print(f"records: {text}", flush=True)
+    # Write each line whole, because the decks report from several threads
+    sys.stdout.write(f"records: {text}\n")
+    sys.stdout.flush()
 
 
 # Corners and cards
