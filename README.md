@@ -113,6 +113,8 @@ specification. Only a run whose last line is `SIGNOFF PASS` is signed off;
 | `make signoff` | netlists the xschem cells, draws the layout and runs both sign-off configurations (about 18 minutes on 8 cores) |
 | `make layout` | draws the buffer in Magic from the netlist into `build/layout/colbuf.gds` |
 | `make layout-png` | writes the picture `doc/layout.png` |
+| `make linearity` | fits the behaviour model at the three corners and records its error at all 256 gray levels after trim (about 3 minutes) |
+| `make yield` | records the trimmed static error of 2000 drawn model parts per corner, from the trim samples of the last sign-off run (about 8 minutes) |
 | `make crossings` | runs the short benches once at the corner crossings, outside CI; results in `doc/crossings.rst` |
 | `make test` | runs the pytest cases of the tester and of the trim bench's measurements |
 | `make check` | both, as CI does |
@@ -136,3 +138,45 @@ CI wall time on 8 cores was 18 minutes 27 seconds for the whole of `.ci/run` on 
 | `doc/design_review.rst` | review faults and the runs that cover them |
 | `doc/crossings.rst` | the crossing runs and their figures |
 | `doc/design_notes.rst` | design failures met so far, with cause and fix |
+| `model/` | Verilog-A behaviour model |
+| `scripts/records.py` | the long records of the behaviour model |
+| `doc/records/`, `doc/plots/` | summaries and plots of the long records |
+
+## Long records
+
+`make linearity` and `make yield` run `scripts/records.py`, which drives the
+Verilog-A behaviour model `model/colbuf.va` through runs too long for the
+transistors. Both first fit a card at tt, ss_cold and ff_hot with the `model`
+bench (`signoff sim signoff/colbuf.toml model`) on the drawn cell. Both trim
+each model part with the production tester at the corner itself, while the
+transistor `trim` bench trims at 27 C and 5 V. `make linearity` then reads
+the error at the far end of the column line at all 256 gray levels from
+1.5 V to VDD-0.5 V, each approached from 0.2 V below and from 0.2 V above.
+`make yield` reads the untrimmed offset, zone width, trim step and level
+dependence of the 20 trimmed samples per corner of a sign-off run (`TRIM_DIR`,
+by default `build/signoff/colbuf/spec/trim`). It draws 2000 parts per corner
+with seed 1 from independent normal distributions with the samples' means and
+standard deviations, and runs the tester and the trim bench's final check on
+every part. Each part keeps its corner's bit weights scaled by its step over
+the samples' mean step, because the tester measured every sample at 27 C and
+5 V. The summaries are in `doc/records/` and the plots in `doc/plots/`.
+
+The figures below come from the run at commit af2204a. `make linearity`
+fitted the cards and `make yield` reused them on the trim samples of the
+sign-off run at commit f2965b6.
+
+| Corner | Code | Worst error over 256 levels | Parts within 4 mV | Worst part | Median part |
+|---|---|---|---|---|---|
+| tt | 32 | 1.34 mV | 2000 of 2000 | 2.58 mV | 1.68 mV |
+| ss_cold (4.5 V, -40 C) | 32 | 1.26 mV | 2000 of 2000 | 1.62 mV | 1.04 mV |
+| ff_hot (5.5 V, 105 C) | 32 | 2.34 mV | 2000 of 2000 | 3.70 mV | 2.49 mV |
+
+The model's error falls almost linearly with the level, and both approaches
+read the same because the fitted zone is zero. Trim only moves the error as a
+whole, so the spread over the levels remains, and ff_hot with the steepest
+level slope comes closest to the limit. The fitted model settles 30 to 45 %
+faster than the transistors, so the `model` bench's settling row misses its
+10 % limit at every corner, but the records use settled readings only.
+`make linearity` took 2.4 minutes on 8 cores, and `make yield` took
+7.5 minutes with its own fits and 2.2 minutes with the cards reused
+(`RECORDS_FLAGS=--reuse`).
