@@ -13,13 +13,15 @@ GDS := build/layout/colbuf.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF_FLAGS ?=
 DATASHEET_FLAGS ?=
+RECORDS_FLAGS ?=
+TRIM_DIR ?= build/signoff/colbuf/spec/trim
 
 # Private HOME for xschem, which keeps its state there
 XSCHEM_HOME := $(CURDIR)/build/xschem/home
 
 OSDI := build/model/colbuf.osdi
 
-.PHONY: all netlist layout layout-png model test signoff crossings datasheet check clean
+.PHONY: all netlist layout layout-png model test signoff crossings datasheet linearity yield check clean
 .DELETE_ON_ERROR:
 
 all: netlist model
@@ -88,6 +90,14 @@ crossings: netlist
 # Write the datasheet's table and plots from the last sign-off run
 datasheet:
 	python3 scripts/datasheet.py $(DATASHEET_FLAGS)
+
+# Long records of the behaviour model, outside CI
+# The fits at each corner simulate the drawn cell, so the netlist and the layout come first.
+linearity: netlist layout model
+	python3 scripts/records.py linearity $(RECORDS_FLAGS)
+
+yield: netlist layout model
+	python3 scripts/records.py yield --trim-dir $(TRIM_DIR) $(RECORDS_FLAGS)
 
 check:
 	$(MAKE) test
