@@ -53,6 +53,8 @@ let level = 0
 let middle = 0
 let measured = 0
 let hit = 0
+let far_sink = 0
+let far_source = 0
 
 * Each DC point costs a full operating point in HSPICE compatibility mode,
 * so every edge is swept only 0.3 mV either side of its prediction. The
@@ -92,10 +94,41 @@ while order < code_count
       dc vdiff -8m 8m 0.25m
       let current = i(vforce)
       let last = length(current) - 1
+
+      * Widen the search once
+      * A bit of the wrong weight moves every code that uses it by several
+      * steps. The sweep then covers 40 mV either side, so that the row
+      * measures those steps instead of stopping.
       if (current[0] > -1u) or (current[last] < 1u)
-        echo Error: code $&code has no dead zone within 8 mV of its guess
-        let broken = 1
-        break
+        destroy all
+        dc vdiff -40m 40m 1m
+        let current = i(vforce)
+        let last = length(current) - 1
+        if (current[0] > -1u) or (current[last] < 1u)
+          echo Error: code $&code has no dead zone within 40 mV of its guess
+          let broken = 1
+          break
+        end
+        let far_sink = 1e30
+        let far_source = 1e30
+        meas dc far_sink when i(vforce)=-1u cross=1 > /dev/null
+        meas dc far_source when i(vforce)=1u cross=1 > /dev/null
+        if (far_sink > 1e29) or (far_source > 1e29)
+          echo Error: code $&code far edges were not measured
+          let broken = 1
+          break
+        end
+        let middle = middle + (far_sink + far_source)/2
+        destroy all
+        alter vshift dc = $&middle
+        dc vdiff -8m 8m 0.25m
+        let current = i(vforce)
+        let last = length(current) - 1
+        if (current[0] > -1u) or (current[last] < 1u)
+          echo Error: code $&code has no dead zone within 8 mV of its far edges
+          let broken = 1
+          break
+        end
       end
       let coarse_sink = 1e30
       let coarse_source = 1e30
