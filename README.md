@@ -69,7 +69,10 @@ drawn cell on its own with DRC, LVS and the `step` bench.
 
 The drawn cell has zero DRC errors (KLayout deck and Magic) and an LVS match
 (`signoff run signoff/colbuf_core.toml`), and the planted fault that wires
-one pair finger to the other side is caught by LVS. Rows that are not met
+one pair finger to the other side is caught by LVS. Two planted circuit
+faults are caught on the extraction by `signoff run signoff/colbuf.toml`.
+With the comparator sinks swapped, `iq` fails, and with DAC bit 5 built at
+the weight of bit 4, `trim_step_min` fails. Rows that are not met
 yet are listed, with their reasons, in `signoff/pending`, which CI prints at
 the end of every run. The runs at the crossings of the corners are recorded
 in `doc/crossings.rst`.
