@@ -77,12 +77,14 @@ module colbuf(VDD, VSS, IBIAS, IN, OUT, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5
     parameter real source_release = 20e-6 from (0:inf);
     parameter real sink_release = 20e-6 from (0:inf);
 
-    // Supply, bias pin and output capacitance
+    // Supply, bias pin, output capacitance and a leak that keeps OUT defined
+    // when both sides are off at the operating point
     parameter real idle = 15e-6 from [0:inf);
     parameter real bias_level = 0.8;
     parameter real bias_current = 1e-6 from (0:inf);
     parameter real bias_slope = 1.3 from (0:inf);
     parameter real output_cap = 1e-12 from [0:inf);
+    parameter real output_leak = 1e-9 from [0:inf);
 
     real supply, level, middle, vt;
     real code_shift, offset, vd, drive_p, drive_n, boost_p, boost_n;
@@ -166,7 +168,7 @@ module colbuf(VDD, VSS, IBIAS, IN, OUT, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5
         sink = gate_n * limit_n;
         I(VDD, OUT) <+ source;
         I(OUT, VSS) <+ sink;
-        I(OUT, VSS) <+ output_cap * ddt(level);
+        I(OUT, VSS) <+ output_cap * ddt(level) + output_leak * level;
 
         // Idle supply current and the bias pin
         I(VDD, VSS) <+ idle;
