@@ -173,7 +173,8 @@ class Bench:
             lines.append(f"let guess = centre32 + {code - MID_CODE}*estimate")
             lines.append("alter vshift dc = $&guess")
             lines.append("let found = 1e30")
-            for span in ("4m", "16m"):
+            # The last span reaches a bit that is far from its weight
+            for span in ("4m", "16m", "48m"):
                 lines += ["if found > 1e29",
                           f"  dc vdiff -{span} {span} 1m",
                           "  let current = i(vforce)",
