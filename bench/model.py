@@ -157,10 +157,11 @@ class Bench:
                 "dc vdiff -0.35 -0.25 0.05\nwrdata ends_4 i(vforce)\n")
 
     def centre_level_runs(self):
+        # Wide enough for a centre far off at mid code
         return (f"alter vforce dc = {LOW_LEVEL}\n"
-                "dc vdiff -8m 8m 1m\nwrdata level_1 i(vforce)\n"
+                "dc vdiff -40m 40m 1m\nwrdata level_1 i(vforce)\n"
                 f"alter vforce dc = {self.top}\n"
-                "dc vdiff -8m 8m 1m\nwrdata level_2 i(vforce)\n")
+                "dc vdiff -40m 40m 1m\nwrdata level_2 i(vforce)\n")
 
     def trim_runs(self, codes):
         # Find the zero-current crossing of each code near its guess
@@ -337,7 +338,7 @@ def first_guess(mid_x, mid_i):
     }
 
 
-def measure(bench):
+def measure(bench, unsettled):
     # Measure the transistors, every run on its own core
     log("measuring the transistors")
     launched = [
@@ -363,8 +364,16 @@ def measure(bench):
     missing = sorted(set((MID_CODE,) + UP_CODES + DOWN_CODES) - set(centres))
     if missing:
         raise BenchError("no centre for codes " + ", ".join(map(str, missing)))
-    rise, fall = settle(outputs["step_transistors"], "step_transistors.sp")
-    log(f"transistors settle in {rise:.3f} us rising and {fall:.3f} us falling")
+    # A step that does not settle still leaves the fit to report
+    try:
+        rise, fall = settle(outputs["step_transistors"], "step_transistors.sp")
+        log(f"transistors settle in {rise:.3f} us rising and {fall:.3f} us falling")
+    except BenchError as problem:
+        rise = fall = None
+        unsettled.append(str(problem))
+        for line in outputs["step_transistors"].splitlines():
+            if "still" in line:
+                log(f"transistors: {line.strip()}")
 
     return {"mid_x": mid_x, "mid_i": mid_i, "mid_supply": mid_supply,
             "mid_source_gate": bench.vdd - mid_gp, "mid_sink_gate": mid_gn, "ends": ends, "levels": levels,
@@ -513,19 +522,24 @@ def main():
         return 1
 
     bench = Bench(folder, header, netlist, vdd)
+    unsettled = []
     try:
         if not OSDI.exists():
             raise BenchError(f"no compiled model at {OSDI}: run make model first")
         prepare(folder)
 
-        data = measure(bench)
+        data = measure(bench, unsettled)
         rise, fall = data["rise"], data["fall"]
         model = fit_model(bench, data)
 
         # Compare the settling of the model and the transistors
         output = bench.collect([bench.launch("step_model", bench.step(model))])["step_model"]
-        model_rise, model_fall = settle(output, "step_model.sp")
-        log(f"model settles in {model_rise:.3f} us rising and {model_fall:.3f} us falling")
+        try:
+            model_rise, model_fall = settle(output, "step_model.sp")
+            log(f"model settles in {model_rise:.3f} us rising and {model_fall:.3f} us falling")
+        except BenchError as problem:
+            model_rise = model_fall = None
+            unsettled.append(str(problem))
     except (BenchError, OSError, numpy.linalg.LinAlgError) as problem:
         print(f"model: error: {problem}", file=sys.stderr)
         return 1
@@ -539,10 +553,6 @@ def main():
 
     lsb = sum(model[f"bit{bit}"] for bit in range(BITS)) / (2 ** BITS - 1)
     figures = {
-        "settle_rise_us": rise, "settle_fall_us": fall,
-        "model_rise_us": model_rise, "model_fall_us": model_fall,
-        "settle_err_pct": 100 * max(abs(model_rise - rise) / rise,
-                                    abs(model_fall - fall) / fall),
         "trim_step_mv": 1e3 * lsb,
         "bit5_mv": 1e3 * model["bit5"],
         "centre_mv": 1e3 * model["centre"],
@@ -550,8 +560,19 @@ def main():
         "sink_max_ua": 1e6 * (model["sink_pair"] + model["sink_rest"]),
         "damping_pf": 1e12 * model["source_damping"],
     }
+    if not unsettled:
+        figures.update({
+            "settle_rise_us": rise, "settle_fall_us": fall,
+            "model_rise_us": model_rise, "model_fall_us": model_fall,
+            "settle_err_pct": 100 * max(abs(model_rise - rise) / rise,
+                                        abs(model_fall - fall) / fall),
+        })
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    if unsettled:
+        # The fitted figures above stand, but the settling cannot be compared
+        print("model: error: " + "; ".join(unsettled), file=sys.stderr)
+        return 1
     return 0
 
 
