@@ -1080,7 +1080,8 @@ is spent after slewing: the far end overshoots by 28 mV, the sink side's
 gate needs 0.4 us to come back from the rail, the output undershoots by
 8 mV and the source side's gate comes back as slowly. The figure therefore
 depends on how deep each gate is driven off and how fast it returns, and
-the model was rebuilt five times around that.
+the model was rebuilt five times around that, and then calibrated once on
+closed-loop steps.
 
 1. One gate lag per side with a fitted diode law and no standing current
    left both gates at the rail at rest. The model settled in 1.76 and
@@ -1112,6 +1113,27 @@ the model was rebuilt five times around that.
    limit only on the current that it adds. The model settles in 1.99 and
    2.42 us at tt, 1.37 and 2.38 us at ss_cold and 2.32 and 2.10 us at
    ff_hot (``model``, extracted), that is 16 %, 45 % and 24 % apart.
+
+6. Closed-loop calibration on other steps. The ten lag, damping, release
+   and boost parameters of attempt 5 were refitted on the far-end error of
+   closed-loop transistor steps that are not the ``step`` case: 2 V steps
+   on the full line (1.5 to 3.5 V and 4.5 to 2.5 V), the full-range step on
+   half the line (1 kOhm, 50 pF), and the full-range step into 10 pF. Each
+   fit matches its own case (weighted error 0.8 to 1.6 from 3.8 to 7.4),
+   but on the ``step`` case the model then misses by 41 % (tt) and 30 %
+   (ss_cold) after the 2 V steps, by 18 %, 31 % and 28 % at tt, ss_cold
+   and ff_hot after the half line, and by 42 % (ss_cold) after 10 pF
+   (run outside the bench on the ``model`` folders' netlists, extracted).
+   The same ten parameters fitted on the ``step`` case itself give 2.36 and
+   2.67 us against 2.37 and 2.72 us at tt, so the structure can draw the
+   waveform, but what it learns on one load or step size does not carry
+   to another: the transistors' far end overshoots by 28 mV rising and
+   72 mV falling at tt (35 mV at OUT, held for 0.3 us while neither side
+   conducts), against 7 and 13 mV in the model, and the settling time is
+   set by the ring after that overshoot (the 5 mV band is left last at a
+   second peak of 8.2 mV at tt rising, 5.7 mV at ss_cold falling). Fitting
+   on the ``step`` case would only repeat its own input, so it was not put
+   in the bench.
 
 The static part of the model holds: the offset, trim bit weights and level
 dependence are taken from the transistors at each corner, and the long
