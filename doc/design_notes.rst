@@ -1142,3 +1142,16 @@ records use only these. ``model_settle`` stays open with its best figure,
 far from the output, the transistors' boost and crowbar currents through
 both output devices last for about 0.3 us, which no forced excitation that
 the fit could match reproduces.
+
+Behaviour model aborted in the yield decks
+------------------------------------------
+
+``make yield`` runs 50 model parts in one deck. With the damping current
+taken from ``ddt`` of the output inside a nonlinear function, OpenVAF
+solved the slope as an implicit unknown in volts per second, of order 1e7
+during a step, and the first tt deck stopped at 0.2 ns with "Timestep too
+small" on that unknown of part 30 (the same part alone ran). Gear
+integration only moved the abort to 184 us and took 7 minutes. The slope is
+now a node of the model in volts per microsecond, solved at the scale of the
+other nodes. The deck then ran its 50 parts in 5 s, and the ``step`` case
+with the tt, ss_cold and ff_hot cards settles as before to 1 ns.

@@ -13,6 +13,10 @@ module colbuf(VDD, VSS, IBIAS, IN, OUT, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5
     // Depth to which the sink side's fold node has been pulled, in volts
     electrical FOLD;
 
+    // Output slope in volts per microsecond, a node of its own so that the
+    // simulator solves it at the scale of the other nodes
+    electrical SLOPE;
+
 
 
     // Offset and trim, input-referred
@@ -128,7 +132,8 @@ module colbuf(VDD, VSS, IBIAS, IN, OUT, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5
 
         // Damping current, which cuts the source side while the output rises
         // and pushes it only up to a limit while the output falls
-        slope = ddt(level);
+        I(SLOPE) <+ V(SLOPE) - ddt(1e-6 * level);
+        slope = 1e6 * V(SLOPE);
         damping_p = ramp(source_damping * slope, 1e-7)
                   - source_push * tanh(ramp(-source_damping * slope, 1e-7) / source_push);
 

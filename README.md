@@ -65,14 +65,16 @@ drawn cell on its own with DRC, LVS and the `step` bench.
 | Zone centre at mid code | (design aim 0.3 mV) | -0.11 mV | +0.13 mV | -0.49 mV | `trimdac`, extracted |
 | Gray-level misses after a supply ramp | none | 0 | 0 | 0 | `function`, extracted |
 | Settling, worse of both, drawn cell | at most 3 us | 2.72 us | 2.54 us | 2.76 us | `step`, extracted (`colbuf_core`) |
-| Model settling against transistors | at most 10 % | not built | | | `model` |
+| Model settling against transistors, worse of rise and fall | at most 10 % | 16.0 % (model 1.99/2.41 us, transistors 2.37/2.72 us) | 45.3 % | 24.1 % | `model`, extracted |
 
 The drawn cell has zero DRC errors (KLayout deck and Magic) and an LVS match
 (`signoff run signoff/colbuf_core.toml`), and the planted fault that wires
 one pair finger to the other side is caught by LVS. Two planted circuit
 faults are caught on the extraction by `signoff run signoff/colbuf.toml`.
-With the comparator sinks swapped, `iq` fails, and with DAC bit 5 built at
-the weight of bit 4, `trim_step_min` fails. Rows that are not met
+With the comparator sinks swapped, `iq` fails (675 uA at tt), and with DAC
+bit 5 built at the weight of bit 4, `trim_step_min` fails (-13.2 mV at tt);
+on that fault the `model` bench fits a trim step of 0.669 mV and a bit 5 of
+14.8 mV at tt, against 0.890 mV and 28.9 mV without it (extracted). Rows that are not met
 yet are listed, with their reasons, in `signoff/pending`, which CI prints at
 the end of every run. The runs at the crossings of the corners are recorded
 in `doc/crossings.rst`.
