@@ -119,8 +119,8 @@ specification. Only a run whose last line is `SIGNOFF PASS` is signed off;
 | `make layout` | draws the buffer in Magic from the netlist into `build/layout/colbuf.gds` |
 | `make layout-png` | writes the picture `doc/layout.png` |
 | `make datasheet` | writes the datasheet's table `doc/datasheet_table.rst` and its plots in `doc/plots/` from the last sign-off run in a few minutes, or from another run with `DATASHEET_FLAGS=--signoff-dir=DIR` |
-| `make linearity` | fits the behaviour model at the three corners and records its error at all 256 gray levels after trim (about 3 minutes) |
-| `make yield` | records the trimmed static error of 2000 drawn model parts per corner, from the trim samples of the last sign-off run (about 8 minutes) |
+| `make linearity` | fits the behaviour model at the three corners and records its error at all 256 gray levels after trim (about 7 minutes) |
+| `make yield` | records the trimmed static error of 2000 drawn model parts per corner, from the trim samples of the last sign-off run (about 5 minutes with `RECORDS_FLAGS=--reuse`) |
 | `make crossings` | runs the short benches once at the corner crossings, outside CI; results in `doc/crossings.rst` |
 | `make test` | runs the pytest cases of the tester, of the trim bench's measurements and of the datasheet script |
 | `make check` | both, as CI does |
@@ -168,22 +168,22 @@ every part. Each part keeps its corner's bit weights scaled by its step over
 the samples' mean step, because the tester measured every sample at 27 C and
 5 V. The summaries are in `doc/records/` and the plots in `doc/plots/`.
 
-The figures below come from the run at commit af2204a. `make linearity`
+The figures below come from the run at commit a8ebeb3. `make linearity`
 fitted the cards and `make yield` reused them on the trim samples of the
-sign-off run at commit f2965b6.
+sign-off run at commit 715ce02 (extracted).
 
 | Corner | Code | Worst error over 256 levels | Parts within 4 mV | Worst part | Median part |
 |---|---|---|---|---|---|
-| tt | 32 | 1.34 mV | 2000 of 2000 | 2.58 mV | 1.68 mV |
-| ss_cold (4.5 V, -40 C) | 32 | 1.26 mV | 2000 of 2000 | 1.62 mV | 1.04 mV |
-| ff_hot (5.5 V, 105 C) | 32 | 2.34 mV | 2000 of 2000 | 3.70 mV | 2.49 mV |
+| tt | 32 | 1.41 mV | 2000 of 2000 | 2.60 mV | 1.67 mV |
+| ss_cold (4.5 V, -40 C) | 32 | 0.86 mV | 2000 of 2000 | 1.55 mV | 0.99 mV |
+| ff_hot (5.5 V, 105 C) | 32 | 2.35 mV | 2000 of 2000 | 3.73 mV | 2.56 mV |
 
 The model's error falls almost linearly with the level, and both approaches
 read the same because the fitted zone is zero. Trim only moves the error as a
 whole, so the spread over the levels remains, and ff_hot with the steepest
-level slope comes closest to the limit. The fitted model settles 30 to 45 %
-faster than the transistors, so the `model` bench's settling row misses its
-10 % limit at every corner, but the records use settled readings only.
-`make linearity` took 2.4 minutes on 8 cores, and `make yield` took
-7.5 minutes with its own fits and 2.2 minutes with the cards reused
+level slope comes closest to the limit. The fitted model's settling time is
+16 %, 45 % and 24 % away from the transistors' at tt, ss_cold and ff_hot
+(`model`, extracted), so the `model` bench's settling row misses its 10 %
+limit at every corner, but the records use settled readings only. `make linearity` took 6.8 minutes on 8 cores with its
+own fits, and `make yield` took 4.7 minutes with the cards reused
 (`RECORDS_FLAGS=--reuse`).
