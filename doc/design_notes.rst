@@ -1119,8 +1119,10 @@ closed-loop steps.
    closed-loop transistor steps that are not the ``step`` case: 2 V steps
    on the full line (1.5 to 3.5 V and 4.5 to 2.5 V), the full-range step on
    half the line (1 kOhm, 50 pF), and the full-range step into 10 pF. Each
-   fit matches its own case (weighted error 0.8 to 1.6 from 3.8 to 7.4),
-   but on the ``step`` case the model then misses by 41 % (tt) and 30 %
+   fit lowers the weighted error on its own case (from 3.8 to 9.7 down to
+   0.8 to 4.5; the fits on the 2 V steps and on 10 pF at ff_hot, and on
+   10 pF at tt, were stopped unfinished), but on the ``step`` case the
+   model then misses by 41 % (tt) and 30 %
    (ss_cold) after the 2 V steps, by 18 %, 31 % and 28 % at tt, ss_cold
    and ff_hot after the half line, and by 42 % (ss_cold) after 10 pF
    (run outside the bench on the ``model`` folders' netlists, extracted).
