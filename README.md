@@ -115,7 +115,7 @@ specification. Only a run whose last line is `SIGNOFF PASS` is signed off;
 
 | Command | What it does |
 |---|---|
-| `make signoff` | netlists the xschem cells, draws the layout and runs both sign-off configurations (about 18 minutes on 8 cores) |
+| `make signoff` | netlists the xschem cells, draws the layout and runs both sign-off configurations (about 47 minutes on 8 cores) |
 | `make layout` | draws the buffer in Magic from the netlist into `build/layout/colbuf.gds` |
 | `make layout-png` | writes the picture `doc/layout.png` |
 | `make datasheet` | writes the datasheet's table `doc/datasheet_table.rst` and its plots in `doc/plots/` from the last sign-off run in a few minutes, or from another run with `DATASHEET_FLAGS=--signoff-dir=DIR` |
@@ -126,7 +126,14 @@ specification. Only a run whose last line is `SIGNOFF PASS` is signed off;
 | `make check` | both, as CI does |
 | `.ci/run` | installs what CI needs, runs `make check` with an empty HOME and prints `signoff/pending` |
 
-CI wall time on 8 cores was 18 minutes 27 seconds for the whole of `.ci/run` on a clean clone, 17.8 minutes of it in `signoff run signoff/colbuf.toml` on the extraction.
+CI wall time on 8 cores was 47 minutes 5 seconds for the whole of `.ci/run`
+on a clean clone at commit f02da69, 34.8 minutes of it in the rows of
+`signoff run signoff/colbuf.toml` on the extraction and 11.2 minutes in its
+two planted circuit faults. That is over the 30 minutes that the project
+aims at. By the times of the run folders, the `trim` bench took about 11
+minutes, the `model` bench and `hold_narrow` about 7 minutes each, and the
+`dac_bit5` fault's `trimdac` runs, which widen their search to 40 mV, most
+of the fault time.
 
 ## Files
 
