@@ -338,7 +338,7 @@ def first_guess(mid_x, mid_i):
     }
 
 
-def measure(bench, unsettled):
+def measure(bench):
     # Measure the transistors, every run on its own core
     log("measuring the transistors")
     launched = [
@@ -364,20 +364,9 @@ def measure(bench, unsettled):
     missing = sorted(set((MID_CODE,) + UP_CODES + DOWN_CODES) - set(centres))
     if missing:
         raise BenchError("no centre for codes " + ", ".join(map(str, missing)))
-    # A step that does not settle still leaves the fit to report
-    try:
-        rise, fall = settle(outputs["step_transistors"], "step_transistors.sp")
-        log(f"transistors settle in {rise:.3f} us rising and {fall:.3f} us falling")
-    except BenchError as problem:
-        rise = fall = None
-        unsettled.append(str(problem))
-        for line in outputs["step_transistors"].splitlines():
-            if "still" in line:
-                log(f"transistors: {line.strip()}")
-
     return {"mid_x": mid_x, "mid_i": mid_i, "mid_supply": mid_supply,
             "mid_source_gate": bench.vdd - mid_gp, "mid_sink_gate": mid_gn, "ends": ends, "levels": levels,
-            "dynamic": dynamic, "centres": centres, "rise": rise, "fall": fall}
+            "dynamic": dynamic, "centres": centres, "step": outputs["step_transistors"]}
 
 
 def fit_model(bench, data):
@@ -528,18 +517,19 @@ def main():
             raise BenchError(f"no compiled model at {OSDI}: run make model first")
         prepare(folder)
 
-        data = measure(bench, unsettled)
-        rise, fall = data["rise"], data["fall"]
+        data = measure(bench)
         model = fit_model(bench, data)
-
-        # Compare the settling of the model and the transistors
         output = bench.collect([bench.launch("step_model", bench.step(model))])["step_model"]
-        try:
-            model_rise, model_fall = settle(output, "step_model.sp")
-            log(f"model settles in {model_rise:.3f} us rising and {model_fall:.3f} us falling")
-        except BenchError as problem:
-            model_rise = model_fall = None
-            unsettled.append(str(problem))
+
+        # A step that does not settle still leaves the fitted figures to report
+        settled = {}
+        for who, text in (("transistors", data["step"]), ("model", output)):
+            try:
+                settled[who] = settle(text, f"step_{who}.sp")
+                log(f"{who}: settling in {settled[who][0]:.3f} us rising and {settled[who][1]:.3f} us falling")
+            except BenchError as problem:
+                unsettled.append(str(problem))
+                unsettled += [line.strip() for line in text.splitlines() if " still " in line]
     except (BenchError, OSError, numpy.linalg.LinAlgError) as problem:
         print(f"model: error: {problem}", file=sys.stderr)
         return 1
@@ -561,6 +551,7 @@ def main():
         "damping_pf": 1e12 * model["source_damping"],
     }
     if not unsettled:
+        (rise, fall), (model_rise, model_fall) = settled["transistors"], settled["model"]
         figures.update({
             "settle_rise_us": rise, "settle_fall_us": fall,
             "model_rise_us": model_rise, "model_fall_us": model_fall,
