@@ -9,7 +9,7 @@ xinput VDD VSS IN OUT IBIAS NT PW KA GP DX colbuf_input
 
 * comparators and trim
 xcmpp VDD VSS PU NT PC ND OUT KA GP colbuf_cmpp
-xcmpn VDD VSS PU PC IBIAS NT OUT DX GN colbuf_cmpn
+xcmpn VDD VSS PU PC IBIAS NT OUT DX GN ND colbuf_cmpn
 xtrimdac VDD VSS NT ND PC TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 GP DX colbuf_trimdac
 
 * output stage

@@ -14,6 +14,7 @@ C {ipin.sym} -440 -490 0 0 {name=p6 lab=NT}
 C {ipin.sym} -440 -460 0 0 {name=p7 lab=OUT}
 C {iopin.sym} -400 -430 0 0 {name=p8 lab=DX}
 C {opin.sym} -400 -400 0 0 {name=p9 lab=GN}
+C {ipin.sym} -440 -370 0 0 {name=p10 lab=ND}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -400 0 0 {name=xs0
 W=8
 L=20
@@ -160,3 +161,150 @@ N 300 -50 300 -30 {}
 C {lab_pin.sym} 300 -30 0 1 {name=l34 lab=OUT}
 T {0.5 pF damping from OUT
 into a node that does not swing} 360 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 -400 0 0 {name=xgu
+W=0.875
+L=1
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=""
+}
+N 620 -430 620 -450 {}
+C {lab_pin.sym} 620 -450 0 1 {name=l129 lab=GN}
+N 620 -370 620 -350 {}
+C {lab_pin.sym} 620 -350 0 1 {name=l130 lab=gnu}
+N 580 -400 560 -400 {}
+C {lab_pin.sym} 560 -400 0 0 {name=l131 lab=PC}
+N 620 -400 640 -400 {}
+C {lab_pin.sym} 640 -400 0 1 {name=l132 lab=VSS}
+T {cascodes at 0.125 um per DAC unit} 660 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 -240 0 0 {name=xgc
+W=0.875
+L=1
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=""
+}
+N 620 -270 620 -290 {}
+C {lab_pin.sym} 620 -290 0 1 {name=l133 lab=gnu}
+N 620 -210 620 -190 {}
+C {lab_pin.sym} 620 -190 0 1 {name=l134 lab=gns}
+N 580 -240 560 -240 {}
+C {lab_pin.sym} 560 -240 0 0 {name=l135 lab=NT}
+N 620 -240 640 -240 {}
+C {lab_pin.sym} 640 -240 0 1 {name=l136 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 -400 0 0 {name=xg0
+W=6
+L=12
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=""
+}
+N 920 -430 920 -450 {}
+C {lab_pin.sym} 920 -450 0 1 {name=l101 lab=gns}
+N 920 -370 920 -350 {}
+C {lab_pin.sym} 920 -350 0 1 {name=l102 lab=VSS}
+N 880 -400 860 -400 {}
+C {lab_pin.sym} 860 -400 0 0 {name=l103 lab=ND}
+N 920 -400 940 -400 {}
+C {lab_pin.sym} 940 -400 0 1 {name=l104 lab=VSS}
+T {seven DAC units open the lower edge
+by four units at mid code} 960 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 -240 0 0 {name=xg1
+W=6
+L=12
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=""
+}
+N 920 -270 920 -290 {}
+C {lab_pin.sym} 920 -290 0 1 {name=l105 lab=gns}
+N 920 -210 920 -190 {}
+C {lab_pin.sym} 920 -190 0 1 {name=l106 lab=VSS}
+N 880 -240 860 -240 {}
+C {lab_pin.sym} 860 -240 0 0 {name=l107 lab=ND}
+N 920 -240 940 -240 {}
+C {lab_pin.sym} 940 -240 0 1 {name=l108 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 -80 0 0 {name=xg2
+W=6
+L=12
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=""
+}
+N 920 -110 920 -130 {}
+C {lab_pin.sym} 920 -130 0 1 {name=l109 lab=gns}
+N 920 -50 920 -30 {}
+C {lab_pin.sym} 920 -30 0 1 {name=l110 lab=VSS}
+N 880 -80 860 -80 {}
+C {lab_pin.sym} 860 -80 0 0 {name=l111 lab=ND}
+N 920 -80 940 -80 {}
+C {lab_pin.sym} 940 -80 0 1 {name=l112 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 80 0 0 {name=xg3
+W=6
+L=12
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=""
+}
+N 920 50 920 30 {}
+C {lab_pin.sym} 920 30 0 1 {name=l113 lab=gns}
+N 920 110 920 130 {}
+C {lab_pin.sym} 920 130 0 1 {name=l114 lab=VSS}
+N 880 80 860 80 {}
+C {lab_pin.sym} 860 80 0 0 {name=l115 lab=ND}
+N 920 80 940 80 {}
+C {lab_pin.sym} 940 80 0 1 {name=l116 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 -400 0 0 {name=xg4
+W=6
+L=12
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=""
+}
+N 1220 -430 1220 -450 {}
+C {lab_pin.sym} 1220 -450 0 1 {name=l117 lab=gns}
+N 1220 -370 1220 -350 {}
+C {lab_pin.sym} 1220 -350 0 1 {name=l118 lab=VSS}
+N 1180 -400 1160 -400 {}
+C {lab_pin.sym} 1160 -400 0 0 {name=l119 lab=ND}
+N 1220 -400 1240 -400 {}
+C {lab_pin.sym} 1240 -400 0 1 {name=l120 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 -240 0 0 {name=xg5
+W=6
+L=12
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=""
+}
+N 1220 -270 1220 -290 {}
+C {lab_pin.sym} 1220 -290 0 1 {name=l121 lab=gns}
+N 1220 -210 1220 -190 {}
+C {lab_pin.sym} 1220 -190 0 1 {name=l122 lab=VSS}
+N 1180 -240 1160 -240 {}
+C {lab_pin.sym} 1160 -240 0 0 {name=l123 lab=ND}
+N 1220 -240 1240 -240 {}
+C {lab_pin.sym} 1240 -240 0 1 {name=l124 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 -80 0 0 {name=xg6
+W=6
+L=12
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=""
+}
+N 1220 -110 1220 -130 {}
+C {lab_pin.sym} 1220 -130 0 1 {name=l125 lab=gns}
+N 1220 -50 1220 -30 {}
+C {lab_pin.sym} 1220 -30 0 1 {name=l126 lab=VSS}
+N 1180 -80 1160 -80 {}
+C {lab_pin.sym} 1160 -80 0 0 {name=l127 lab=ND}
+N 1220 -80 1240 -80 {}
+C {lab_pin.sym} 1240 -80 0 1 {name=l128 lab=VSS}

@@ -20,6 +20,7 @@ B 5 -102.5 7.5 -97.5 12.5 {name=NT dir=in}
 B 5 -102.5 27.5 -97.5 32.5 {name=OUT dir=in}
 B 5 97.5 -52.5 102.5 -47.5 {name=DX dir=inout}
 B 5 97.5 -32.5 102.5 -27.5 {name=GN dir=out}
+B 5 -102.5 47.5 -97.5 52.5 {name=ND dir=in}
 L 4 -100 -50 -80 -50 {}
 T {PU} -75 -56 0 0 0.2 0.2 {}
 L 4 -100 -30 -80 -30 {}
@@ -30,6 +31,8 @@ L 4 -100 10 -80 10 {}
 T {NT} -75 4 0 0 0.2 0.2 {}
 L 4 -100 30 -80 30 {}
 T {OUT} -75 24 0 0 0.2 0.2 {}
+L 4 -100 50 -80 50 {}
+T {ND} -75 44 0 0 0.2 0.2 {}
 L 4 100 -50 80 -50 {}
 T {DX} 75 -56 0 1 0.2 0.2 {}
 L 4 100 -30 80 -30 {}

@@ -32,8 +32,8 @@ N 20 -400 40 -400 {}
 C {lab_pin.sym} 40 -400 0 1 {name=l4 lab=VDD}
 T {MPD 0.42/1.5, MP:MPD about 570} 60 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -240 0 0 {name=xp
-W=80
-L=0.5
+W=160
+L=1
 nf=1
 mult=1
 model=pfet_g5v0d10v5
@@ -47,10 +47,11 @@ N -20 -240 -40 -240 {}
 C {lab_pin.sym} -40 -240 0 0 {name=l7 lab=GP}
 N 20 -240 40 -240 {}
 C {lab_pin.sym} 40 -240 0 1 {name=l8 lab=VDD}
-T {MP 80/0.5} 60 -300 0 0 0.2 0.2 {}
+T {MP 160/1, long enough that its
+current at rest barely follows OUT} 60 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -80 0 0 {name=xn
-W=25
-L=0.5
+W=40
+L=0.8
 nf=1
 mult=1
 model=nfet_g5v0d10v5
@@ -64,7 +65,8 @@ N -20 -80 -40 -80 {}
 C {lab_pin.sym} -40 -80 0 0 {name=l11 lab=GN}
 N 20 -80 40 -80 {}
 C {lab_pin.sym} 40 -80 0 1 {name=l12 lab=VSS}
-T {MN 25/0.5} 60 -140 0 0 0.2 0.2 {}
+T {MN 40/0.8, shorter than MP
+for the falling step} 60 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 80 0 0 {name=xnd
 W=0.42
 L=3
@@ -82,429 +84,6 @@ C {lab_pin.sym} -40 80 0 0 {name=l15 lab=GN}
 N 20 80 40 80 {}
 C {lab_pin.sym} 40 80 0 1 {name=l16 lab=VSS}
 T {MND 0.42/3, MN:MND about 360} 60 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -400 0 0 {name=xpb
-W=11.76
-L=1.5
-nf=28
-mult=1
-model=pfet_g5v0d10v5
-spiceprefix=""
-}
-N 320 -430 320 -450 {}
-C {lab_pin.sym} 320 -450 0 1 {name=l17 lab=pb}
-N 320 -370 320 -350 {}
-C {lab_pin.sym} 320 -350 0 1 {name=l18 lab=GP}
-N 280 -400 260 -400 {}
-C {lab_pin.sym} 260 -400 0 0 {name=l19 lab=GP}
-N 320 -400 340 -400 {}
-C {lab_pin.sym} 340 -400 0 1 {name=l20 lab=VDD}
-T {shunt, 28 fingers of MPD} 360 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 -400 0 0 {name=xpl0
-W=2
-L=5
-nf=1
-mult=1
-model=pfet_g5v0d10v5
-spiceprefix=""
-}
-N 1820 -430 1820 -450 {}
-C {lab_pin.sym} 1820 -450 0 1 {name=l129 lab=VDD}
-N 1820 -370 1820 -350 {}
-C {lab_pin.sym} 1820 -350 0 1 {name=l130 lab=pb}
-N 1780 -400 1760 -400 {}
-C {lab_pin.sym} 1760 -400 0 0 {name=l131 lab=ps}
-N 1820 -400 1840 -400 {}
-C {lab_pin.sym} 1840 -400 0 1 {name=l132 lab=VDD}
-T {limiter, two DAC units each} 1860 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 -240 0 0 {name=xpl1
-W=2
-L=5
-nf=1
-mult=1
-model=pfet_g5v0d10v5
-spiceprefix=""
-}
-N 1820 -270 1820 -290 {}
-C {lab_pin.sym} 1820 -290 0 1 {name=l133 lab=VDD}
-N 1820 -210 1820 -190 {}
-C {lab_pin.sym} 1820 -190 0 1 {name=l134 lab=pb}
-N 1780 -240 1760 -240 {}
-C {lab_pin.sym} 1760 -240 0 0 {name=l135 lab=ps}
-N 1820 -240 1840 -240 {}
-C {lab_pin.sym} 1840 -240 0 1 {name=l136 lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 -80 0 0 {name=xpl2
-W=2
-L=5
-nf=1
-mult=1
-model=pfet_g5v0d10v5
-spiceprefix=""
-}
-N 1820 -110 1820 -130 {}
-C {lab_pin.sym} 1820 -130 0 1 {name=l137 lab=VDD}
-N 1820 -50 1820 -30 {}
-C {lab_pin.sym} 1820 -30 0 1 {name=l138 lab=pb}
-N 1780 -80 1760 -80 {}
-C {lab_pin.sym} 1760 -80 0 0 {name=l139 lab=ps}
-N 1820 -80 1840 -80 {}
-C {lab_pin.sym} 1840 -80 0 1 {name=l140 lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 80 0 0 {name=xpl3
-W=2
-L=5
-nf=1
-mult=1
-model=pfet_g5v0d10v5
-spiceprefix=""
-}
-N 1820 50 1820 30 {}
-C {lab_pin.sym} 1820 30 0 1 {name=l141 lab=VDD}
-N 1820 110 1820 130 {}
-C {lab_pin.sym} 1820 130 0 1 {name=l142 lab=pb}
-N 1780 80 1760 80 {}
-C {lab_pin.sym} 1760 80 0 0 {name=l143 lab=ps}
-N 1820 80 1840 80 {}
-C {lab_pin.sym} 1840 80 0 1 {name=l144 lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 240 0 0 {name=xpl4
-W=2
-L=5
-nf=1
-mult=1
-model=pfet_g5v0d10v5
-spiceprefix=""
-}
-N 1820 210 1820 190 {}
-C {lab_pin.sym} 1820 190 0 1 {name=l145 lab=VDD}
-N 1820 270 1820 290 {}
-C {lab_pin.sym} 1820 290 0 1 {name=l146 lab=pb}
-N 1780 240 1760 240 {}
-C {lab_pin.sym} 1760 240 0 0 {name=l147 lab=ps}
-N 1820 240 1840 240 {}
-C {lab_pin.sym} 1840 240 0 1 {name=l148 lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 400 0 0 {name=xps
-W=2
-L=5
-nf=1
-mult=1
-model=pfet_g5v0d10v5
-spiceprefix=""
-}
-N 1820 370 1820 350 {}
-C {lab_pin.sym} 1820 350 0 1 {name=l149 lab=VDD}
-N 1820 430 1820 450 {}
-C {lab_pin.sym} 1820 450 0 1 {name=l150 lab=ps}
-N 1780 400 1760 400 {}
-C {lab_pin.sym} 1760 400 0 0 {name=l151 lab=ps}
-N 1820 400 1840 400 {}
-C {lab_pin.sym} 1840 400 0 1 {name=l152 lab=VDD}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 -400 0 0 {name=xpsu
-W=0.75
-L=1
-nf=1
-mult=1
-model=nfet_g5v0d10v5
-spiceprefix=""
-}
-N 2120 -430 2120 -450 {}
-C {lab_pin.sym} 2120 -450 0 1 {name=l153 lab=ps}
-N 2120 -370 2120 -350 {}
-C {lab_pin.sym} 2120 -350 0 1 {name=l154 lab=psu}
-N 2080 -400 2060 -400 {}
-C {lab_pin.sym} 2060 -400 0 0 {name=l155 lab=PC}
-N 2120 -400 2140 -400 {}
-C {lab_pin.sym} 2140 -400 0 1 {name=l156 lab=VSS}
-T {limiter line} 2160 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 -240 0 0 {name=xpsc
-W=0.75
-L=1
-nf=1
-mult=1
-model=nfet_g5v0d10v5
-spiceprefix=""
-}
-N 2120 -270 2120 -290 {}
-C {lab_pin.sym} 2120 -290 0 1 {name=l157 lab=psu}
-N 2120 -210 2120 -190 {}
-C {lab_pin.sym} 2120 -190 0 1 {name=l158 lab=psf}
-N 2080 -240 2060 -240 {}
-C {lab_pin.sym} 2060 -240 0 0 {name=l159 lab=NT}
-N 2120 -240 2140 -240 {}
-C {lab_pin.sym} 2140 -240 0 1 {name=l160 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 -80 0 0 {name=xpf0
-W=6
-L=12
-nf=1
-mult=1
-model=nfet_g5v0d10v5
-spiceprefix=""
-}
-N 2120 -110 2120 -130 {}
-C {lab_pin.sym} 2120 -130 0 1 {name=l161 lab=psf}
-N 2120 -50 2120 -30 {}
-C {lab_pin.sym} 2120 -30 0 1 {name=l162 lab=VSS}
-N 2080 -80 2060 -80 {}
-C {lab_pin.sym} 2060 -80 0 0 {name=l163 lab=ND}
-N 2120 -80 2140 -80 {}
-C {lab_pin.sym} 2140 -80 0 1 {name=l164 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 80 0 0 {name=xpf1
-W=6
-L=12
-nf=1
-mult=1
-model=nfet_g5v0d10v5
-spiceprefix=""
-}
-N 2120 50 2120 30 {}
-C {lab_pin.sym} 2120 30 0 1 {name=l165 lab=psf}
-N 2120 110 2120 130 {}
-C {lab_pin.sym} 2120 130 0 1 {name=l166 lab=VSS}
-N 2080 80 2060 80 {}
-C {lab_pin.sym} 2060 80 0 0 {name=l167 lab=ND}
-N 2120 80 2140 80 {}
-C {lab_pin.sym} 2140 80 0 1 {name=l168 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2400 -400 0 0 {name=xnb0
-W=3.36
-L=3
-nf=8
-mult=1
-model=nfet_g5v0d10v5
-spiceprefix=""
-}
-N 2420 -430 2420 -450 {}
-C {lab_pin.sym} 2420 -450 0 1 {name=l2001 lab=GN}
-N 2420 -370 2420 -350 {}
-C {lab_pin.sym} 2420 -350 0 1 {name=l2002 lab=nb}
-N 2380 -400 2360 -400 {}
-C {lab_pin.sym} 2360 -400 0 0 {name=l2003 lab=GN}
-N 2420 -400 2440 -400 {}
-C {lab_pin.sym} 2440 -400 0 1 {name=l2004 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2400 -240 0 0 {name=xnb1
-W=3.36
-L=3
-nf=8
-mult=1
-model=nfet_g5v0d10v5
-spiceprefix=""
-}
-N 2420 -270 2420 -290 {}
-C {lab_pin.sym} 2420 -290 0 1 {name=l2005 lab=GN}
-N 2420 -210 2420 -190 {}
-C {lab_pin.sym} 2420 -190 0 1 {name=l2006 lab=nb}
-N 2380 -240 2360 -240 {}
-C {lab_pin.sym} 2360 -240 0 0 {name=l2007 lab=GN}
-N 2420 -240 2440 -240 {}
-C {lab_pin.sym} 2440 -240 0 1 {name=l2008 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2400 -80 0 0 {name=xnb2
-W=3.36
-L=3
-nf=8
-mult=1
-model=nfet_g5v0d10v5
-spiceprefix=""
-}
-N 2420 -110 2420 -130 {}
-C {lab_pin.sym} 2420 -130 0 1 {name=l2009 lab=GN}
-N 2420 -50 2420 -30 {}
-C {lab_pin.sym} 2420 -30 0 1 {name=l2010 lab=nb}
-N 2380 -80 2360 -80 {}
-C {lab_pin.sym} 2360 -80 0 0 {name=l2011 lab=GN}
-N 2420 -80 2440 -80 {}
-C {lab_pin.sym} 2440 -80 0 1 {name=l2012 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2400 80 0 0 {name=xnb3
-W=3.36
-L=3
-nf=8
-mult=1
-model=nfet_g5v0d10v5
-spiceprefix=""
-}
-N 2420 50 2420 30 {}
-C {lab_pin.sym} 2420 30 0 1 {name=l2013 lab=GN}
-N 2420 110 2420 130 {}
-C {lab_pin.sym} 2420 130 0 1 {name=l2014 lab=nb}
-N 2380 80 2360 80 {}
-C {lab_pin.sym} 2360 80 0 0 {name=l2015 lab=GN}
-N 2420 80 2440 80 {}
-C {lab_pin.sym} 2440 80 0 1 {name=l2016 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2400 240 0 0 {name=xnb4
-W=3.36
-L=3
-nf=8
-mult=1
-model=nfet_g5v0d10v5
-spiceprefix=""
-}
-N 2420 210 2420 190 {}
-C {lab_pin.sym} 2420 190 0 1 {name=l2017 lab=GN}
-N 2420 270 2420 290 {}
-C {lab_pin.sym} 2420 290 0 1 {name=l2018 lab=nb}
-N 2380 240 2360 240 {}
-C {lab_pin.sym} 2360 240 0 0 {name=l2019 lab=GN}
-N 2420 240 2440 240 {}
-C {lab_pin.sym} 2440 240 0 1 {name=l2020 lab=VSS}
-T {shunt, five devices of eight
-fingers of MND each, which the
-kit bins at this length} 2460 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4500 -400 0 0 {name=xnl0
-W=1
-L=2
-nf=1
-mult=1
-model=nfet_g5v0d10v5
-spiceprefix=""
-}
-N 4520 -430 4520 -450 {}
-C {lab_pin.sym} 4520 -450 0 1 {name=l329 lab=nb}
-N 4520 -370 4520 -350 {}
-C {lab_pin.sym} 4520 -350 0 1 {name=l330 lab=VSS}
-N 4480 -400 4460 -400 {}
-C {lab_pin.sym} 4460 -400 0 0 {name=l331 lab=ND}
-N 4520 -400 4540 -400 {}
-C {lab_pin.sym} 4540 -400 0 1 {name=l332 lab=VSS}
-T {limiter, one DAC unit each} 4560 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4500 -240 0 0 {name=xnl1
-W=1
-L=2
-nf=1
-mult=1
-model=nfet_g5v0d10v5
-spiceprefix=""
-}
-N 4520 -270 4520 -290 {}
-C {lab_pin.sym} 4520 -290 0 1 {name=l333 lab=nb}
-N 4520 -210 4520 -190 {}
-C {lab_pin.sym} 4520 -190 0 1 {name=l334 lab=VSS}
-N 4480 -240 4460 -240 {}
-C {lab_pin.sym} 4460 -240 0 0 {name=l335 lab=ND}
-N 4520 -240 4540 -240 {}
-C {lab_pin.sym} 4540 -240 0 1 {name=l336 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4500 -80 0 0 {name=xnl2
-W=1
-L=2
-nf=1
-mult=1
-model=nfet_g5v0d10v5
-spiceprefix=""
-}
-N 4520 -110 4520 -130 {}
-C {lab_pin.sym} 4520 -130 0 1 {name=l337 lab=nb}
-N 4520 -50 4520 -30 {}
-C {lab_pin.sym} 4520 -30 0 1 {name=l338 lab=VSS}
-N 4480 -80 4460 -80 {}
-C {lab_pin.sym} 4460 -80 0 0 {name=l339 lab=ND}
-N 4520 -80 4540 -80 {}
-C {lab_pin.sym} 4540 -80 0 1 {name=l340 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4500 80 0 0 {name=xnl3
-W=1
-L=2
-nf=1
-mult=1
-model=nfet_g5v0d10v5
-spiceprefix=""
-}
-N 4520 50 4520 30 {}
-C {lab_pin.sym} 4520 30 0 1 {name=l341 lab=nb}
-N 4520 110 4520 130 {}
-C {lab_pin.sym} 4520 130 0 1 {name=l342 lab=VSS}
-N 4480 80 4460 80 {}
-C {lab_pin.sym} 4460 80 0 0 {name=l343 lab=ND}
-N 4520 80 4540 80 {}
-C {lab_pin.sym} 4540 80 0 1 {name=l344 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4500 240 0 0 {name=xnl4
-W=1
-L=2
-nf=1
-mult=1
-model=nfet_g5v0d10v5
-spiceprefix=""
-}
-N 4520 210 4520 190 {}
-C {lab_pin.sym} 4520 190 0 1 {name=l345 lab=nb}
-N 4520 270 4520 290 {}
-C {lab_pin.sym} 4520 290 0 1 {name=l346 lab=VSS}
-N 4480 240 4460 240 {}
-C {lab_pin.sym} 4460 240 0 0 {name=l347 lab=ND}
-N 4520 240 4540 240 {}
-C {lab_pin.sym} 4540 240 0 1 {name=l348 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4500 400 0 0 {name=xnl5
-W=1
-L=2
-nf=1
-mult=1
-model=nfet_g5v0d10v5
-spiceprefix=""
-}
-N 4520 370 4520 350 {}
-C {lab_pin.sym} 4520 350 0 1 {name=l349 lab=nb}
-N 4520 430 4520 450 {}
-C {lab_pin.sym} 4520 450 0 1 {name=l350 lab=VSS}
-N 4480 400 4460 400 {}
-C {lab_pin.sym} 4460 400 0 0 {name=l351 lab=ND}
-N 4520 400 4540 400 {}
-C {lab_pin.sym} 4540 400 0 1 {name=l352 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4800 -400 0 0 {name=xnl6
-W=1
-L=2
-nf=1
-mult=1
-model=nfet_g5v0d10v5
-spiceprefix=""
-}
-N 4820 -430 4820 -450 {}
-C {lab_pin.sym} 4820 -450 0 1 {name=l353 lab=nb}
-N 4820 -370 4820 -350 {}
-C {lab_pin.sym} 4820 -350 0 1 {name=l354 lab=VSS}
-N 4780 -400 4760 -400 {}
-C {lab_pin.sym} 4760 -400 0 0 {name=l355 lab=ND}
-N 4820 -400 4840 -400 {}
-C {lab_pin.sym} 4840 -400 0 1 {name=l356 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4800 -240 0 0 {name=xnl7
-W=1
-L=2
-nf=1
-mult=1
-model=nfet_g5v0d10v5
-spiceprefix=""
-}
-N 4820 -270 4820 -290 {}
-C {lab_pin.sym} 4820 -290 0 1 {name=l357 lab=nb}
-N 4820 -210 4820 -190 {}
-C {lab_pin.sym} 4820 -190 0 1 {name=l358 lab=VSS}
-N 4780 -240 4760 -240 {}
-C {lab_pin.sym} 4760 -240 0 0 {name=l359 lab=ND}
-N 4820 -240 4840 -240 {}
-C {lab_pin.sym} 4840 -240 0 1 {name=l360 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4800 -80 0 0 {name=xnl8
-W=1
-L=2
-nf=1
-mult=1
-model=nfet_g5v0d10v5
-spiceprefix=""
-}
-N 4820 -110 4820 -130 {}
-C {lab_pin.sym} 4820 -130 0 1 {name=l361 lab=nb}
-N 4820 -50 4820 -30 {}
-C {lab_pin.sym} 4820 -30 0 1 {name=l362 lab=VSS}
-N 4780 -80 4760 -80 {}
-C {lab_pin.sym} 4760 -80 0 0 {name=l363 lab=ND}
-N 4820 -80 4840 -80 {}
-C {lab_pin.sym} 4840 -80 0 1 {name=l364 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4800 80 0 0 {name=xnl9
-W=1
-L=2
-nf=1
-mult=1
-model=nfet_g5v0d10v5
-spiceprefix=""
-}
-N 4820 50 4820 30 {}
-C {lab_pin.sym} 4820 30 0 1 {name=l365 lab=nb}
-N 4820 110 4820 130 {}
-C {lab_pin.sym} 4820 130 0 1 {name=l366 lab=VSS}
-N 4780 80 4760 80 {}
-C {lab_pin.sym} 4760 80 0 0 {name=l367 lab=ND}
-N 4820 80 4840 80 {}
-C {lab_pin.sym} 4840 80 0 1 {name=l368 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 -80 0 0 {name=xbn
 W=1
 L=4
@@ -540,3 +119,364 @@ N 280 80 260 80 {}
 C {lab_pin.sym} 260 80 0 0 {name=l3007 lab=IN}
 N 320 80 340 80 {}
 C {lab_pin.sym} 340 80 0 1 {name=l3008 lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 -400 0 0 {name=xpi
+W=8
+L=20
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=""
+}
+N 620 -430 620 -450 {}
+C {lab_pin.sym} 620 -450 0 1 {name=l201 lab=VDD}
+N 620 -370 620 -350 {}
+C {lab_pin.sym} 620 -350 0 1 {name=l202 lab=pi}
+N 580 -400 560 -400 {}
+C {lab_pin.sym} 560 -400 0 0 {name=l203 lab=pi}
+N 620 -400 640 -400 {}
+C {lab_pin.sym} 640 -400 0 1 {name=l204 lab=VDD}
+T {PMOS line at one DAC unit} 660 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 -240 0 0 {name=xpiu
+W=0.42
+L=1
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=""
+}
+N 620 -270 620 -290 {}
+C {lab_pin.sym} 620 -290 0 1 {name=l205 lab=pi}
+N 620 -210 620 -190 {}
+C {lab_pin.sym} 620 -190 0 1 {name=l206 lab=pic}
+N 580 -240 560 -240 {}
+C {lab_pin.sym} 560 -240 0 0 {name=l207 lab=PC}
+N 620 -240 640 -240 {}
+C {lab_pin.sym} 640 -240 0 1 {name=l208 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 -80 0 0 {name=xpic
+W=0.42
+L=1
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=""
+}
+N 620 -110 620 -130 {}
+C {lab_pin.sym} 620 -130 0 1 {name=l209 lab=pic}
+N 620 -50 620 -30 {}
+C {lab_pin.sym} 620 -30 0 1 {name=l210 lab=pis}
+N 580 -80 560 -80 {}
+C {lab_pin.sym} 560 -80 0 0 {name=l211 lab=NT}
+N 620 -80 640 -80 {}
+C {lab_pin.sym} 640 -80 0 1 {name=l212 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 80 0 0 {name=xpin
+W=6
+L=12
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=""
+}
+N 620 50 620 30 {}
+C {lab_pin.sym} 620 30 0 1 {name=l213 lab=pis}
+N 620 110 620 130 {}
+C {lab_pin.sym} 620 130 0 1 {name=l214 lab=VSS}
+N 580 80 560 80 {}
+C {lab_pin.sym} 560 80 0 0 {name=l215 lab=ND}
+N 620 80 640 80 {}
+C {lab_pin.sym} 640 80 0 1 {name=l216 lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 -400 0 0 {name=xr1p
+W=64
+L=1
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=""
+}
+N 920 -430 920 -450 {}
+C {lab_pin.sym} 920 -450 0 1 {name=l217 lab=VDD}
+N 920 -370 920 -350 {}
+C {lab_pin.sym} 920 -350 0 1 {name=l218 lab=rp}
+N 880 -400 860 -400 {}
+C {lab_pin.sym} 860 -400 0 0 {name=l219 lab=rp}
+N 920 -400 940 -400 {}
+C {lab_pin.sym} 940 -400 0 1 {name=l220 lab=VDD}
+T {replica of MP, 2 DAC units} 960 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 -240 0 0 {name=xr2p
+W=10
+L=1
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=""
+}
+N 920 -270 920 -290 {}
+C {lab_pin.sym} 920 -290 0 1 {name=l221 lab=rp}
+N 920 -210 920 -190 {}
+C {lab_pin.sym} 920 -190 0 1 {name=l222 lab=vcp}
+N 880 -240 860 -240 {}
+C {lab_pin.sym} 860 -240 0 0 {name=l223 lab=vcp}
+N 920 -240 940 -240 {}
+C {lab_pin.sym} 940 -240 0 1 {name=l224 lab=VDD}
+T {replica of one clamp, 1 DAC unit} 960 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 -80 0 0 {name=xrpu
+W=0.42
+L=1
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=""
+}
+N 920 -110 920 -130 {}
+C {lab_pin.sym} 920 -130 0 1 {name=l225 lab=rp}
+N 920 -50 920 -30 {}
+C {lab_pin.sym} 920 -30 0 1 {name=l226 lab=rpc}
+N 880 -80 860 -80 {}
+C {lab_pin.sym} 860 -80 0 0 {name=l227 lab=PC}
+N 920 -80 940 -80 {}
+C {lab_pin.sym} 940 -80 0 1 {name=l228 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 80 0 0 {name=xrpc
+W=0.42
+L=1
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=""
+}
+N 920 50 920 30 {}
+C {lab_pin.sym} 920 30 0 1 {name=l229 lab=rpc}
+N 920 110 920 130 {}
+C {lab_pin.sym} 920 130 0 1 {name=l230 lab=rps}
+N 880 80 860 80 {}
+C {lab_pin.sym} 860 80 0 0 {name=l231 lab=NT}
+N 920 80 940 80 {}
+C {lab_pin.sym} 940 80 0 1 {name=l232 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 240 0 0 {name=xrpn
+W=6
+L=12
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=""
+}
+N 920 210 920 190 {}
+C {lab_pin.sym} 920 190 0 1 {name=l233 lab=rps}
+N 920 270 920 290 {}
+C {lab_pin.sym} 920 290 0 1 {name=l234 lab=VSS}
+N 880 240 860 240 {}
+C {lab_pin.sym} 860 240 0 0 {name=l235 lab=ND}
+N 920 240 940 240 {}
+C {lab_pin.sym} 940 240 0 1 {name=l236 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 -400 0 0 {name=xvpu
+W=0.42
+L=1
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=""
+}
+N 1220 -430 1220 -450 {}
+C {lab_pin.sym} 1220 -450 0 1 {name=l237 lab=vcp}
+N 1220 -370 1220 -350 {}
+C {lab_pin.sym} 1220 -350 0 1 {name=l238 lab=vpc}
+N 1180 -400 1160 -400 {}
+C {lab_pin.sym} 1160 -400 0 0 {name=l239 lab=PC}
+N 1220 -400 1240 -400 {}
+C {lab_pin.sym} 1240 -400 0 1 {name=l240 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 -240 0 0 {name=xvpc
+W=0.42
+L=1
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=""
+}
+N 1220 -270 1220 -290 {}
+C {lab_pin.sym} 1220 -290 0 1 {name=l241 lab=vpc}
+N 1220 -210 1220 -190 {}
+C {lab_pin.sym} 1220 -190 0 1 {name=l242 lab=vps}
+N 1180 -240 1160 -240 {}
+C {lab_pin.sym} 1160 -240 0 0 {name=l243 lab=NT}
+N 1220 -240 1240 -240 {}
+C {lab_pin.sym} 1240 -240 0 1 {name=l244 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 -80 0 0 {name=xvpn
+W=6
+L=12
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=""
+}
+N 1220 -110 1220 -130 {}
+C {lab_pin.sym} 1220 -130 0 1 {name=l245 lab=vps}
+N 1220 -50 1220 -30 {}
+C {lab_pin.sym} 1220 -30 0 1 {name=l246 lab=VSS}
+N 1180 -80 1160 -80 {}
+C {lab_pin.sym} 1160 -80 0 0 {name=l247 lab=ND}
+N 1220 -80 1240 -80 {}
+C {lab_pin.sym} 1240 -80 0 1 {name=l248 lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 80 0 0 {name=xcp0
+W=10
+L=1
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=""
+}
+N 1220 50 1220 30 {}
+C {lab_pin.sym} 1220 30 0 1 {name=l249 lab=GP}
+N 1220 110 1220 130 {}
+C {lab_pin.sym} 1220 130 0 1 {name=l250 lab=VSS}
+N 1180 80 1160 80 {}
+C {lab_pin.sym} 1160 80 0 0 {name=l251 lab=vcp}
+N 1220 80 1240 80 {}
+C {lab_pin.sym} 1240 80 0 1 {name=l252 lab=VDD}
+T {GP clamps, two replicas} 1260 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 240 0 0 {name=xcp1
+W=10
+L=1
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=""
+}
+N 1220 210 1220 190 {}
+C {lab_pin.sym} 1220 190 0 1 {name=l253 lab=GP}
+N 1220 270 1220 290 {}
+C {lab_pin.sym} 1220 290 0 1 {name=l254 lab=VSS}
+N 1180 240 1160 240 {}
+C {lab_pin.sym} 1160 240 0 0 {name=l255 lab=vcp}
+N 1220 240 1240 240 {}
+C {lab_pin.sym} 1240 240 0 1 {name=l256 lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 400 0 0 {name=xdcp
+W=20
+L=20
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=""
+}
+N 1220 370 1220 350 {}
+C {lab_pin.sym} 1220 350 0 1 {name=l257 lab=VDD}
+N 1220 430 1220 450 {}
+C {lab_pin.sym} 1220 450 0 1 {name=l258 lab=VDD}
+N 1180 400 1160 400 {}
+C {lab_pin.sym} 1160 400 0 0 {name=l259 lab=vcp}
+N 1220 400 1240 400 {}
+C {lab_pin.sym} 1240 400 0 1 {name=l260 lab=VDD}
+T {holds vcp while GP swings} 1260 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 -400 0 0 {name=xr1n
+W=16
+L=0.8
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=""
+}
+N 1520 -430 1520 -450 {}
+C {lab_pin.sym} 1520 -450 0 1 {name=l261 lab=rn}
+N 1520 -370 1520 -350 {}
+C {lab_pin.sym} 1520 -350 0 1 {name=l262 lab=VSS}
+N 1480 -400 1460 -400 {}
+C {lab_pin.sym} 1460 -400 0 0 {name=l263 lab=rn}
+N 1520 -400 1540 -400 {}
+C {lab_pin.sym} 1540 -400 0 1 {name=l264 lab=VSS}
+T {replica of MN, 2 DAC units} 1560 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 -240 0 0 {name=xr2n
+W=10
+L=1
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=""
+}
+N 1520 -270 1520 -290 {}
+C {lab_pin.sym} 1520 -290 0 1 {name=l265 lab=vcn}
+N 1520 -210 1520 -190 {}
+C {lab_pin.sym} 1520 -190 0 1 {name=l266 lab=rn}
+N 1480 -240 1460 -240 {}
+C {lab_pin.sym} 1460 -240 0 0 {name=l267 lab=vcn}
+N 1520 -240 1540 -240 {}
+C {lab_pin.sym} 1540 -240 0 1 {name=l268 lab=VSS}
+T {replica of one clamp, 1 DAC unit} 1560 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 -80 0 0 {name=xpi0
+W=8
+L=20
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=""
+}
+N 1520 -110 1520 -130 {}
+C {lab_pin.sym} 1520 -130 0 1 {name=l269 lab=VDD}
+N 1520 -50 1520 -30 {}
+C {lab_pin.sym} 1520 -30 0 1 {name=l270 lab=rn}
+N 1480 -80 1460 -80 {}
+C {lab_pin.sym} 1460 -80 0 0 {name=l271 lab=pi}
+N 1520 -80 1540 -80 {}
+C {lab_pin.sym} 1540 -80 0 1 {name=l272 lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 80 0 0 {name=xpi1
+W=8
+L=20
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=""
+}
+N 1520 50 1520 30 {}
+C {lab_pin.sym} 1520 30 0 1 {name=l273 lab=VDD}
+N 1520 110 1520 130 {}
+C {lab_pin.sym} 1520 130 0 1 {name=l274 lab=vcn}
+N 1480 80 1460 80 {}
+C {lab_pin.sym} 1460 80 0 0 {name=l275 lab=pi}
+N 1520 80 1540 80 {}
+C {lab_pin.sym} 1540 80 0 1 {name=l276 lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 -400 0 0 {name=xcn0
+W=10
+L=1
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=""
+}
+N 1820 -430 1820 -450 {}
+C {lab_pin.sym} 1820 -450 0 1 {name=l277 lab=VDD}
+N 1820 -370 1820 -350 {}
+C {lab_pin.sym} 1820 -350 0 1 {name=l278 lab=GN}
+N 1780 -400 1760 -400 {}
+C {lab_pin.sym} 1760 -400 0 0 {name=l279 lab=vcn}
+N 1820 -400 1840 -400 {}
+C {lab_pin.sym} 1840 -400 0 1 {name=l280 lab=VSS}
+T {GN clamps, two replicas} 1860 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 -240 0 0 {name=xcn1
+W=10
+L=1
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=""
+}
+N 1820 -270 1820 -290 {}
+C {lab_pin.sym} 1820 -290 0 1 {name=l281 lab=VDD}
+N 1820 -210 1820 -190 {}
+C {lab_pin.sym} 1820 -190 0 1 {name=l282 lab=GN}
+N 1780 -240 1760 -240 {}
+C {lab_pin.sym} 1760 -240 0 0 {name=l283 lab=vcn}
+N 1820 -240 1840 -240 {}
+C {lab_pin.sym} 1840 -240 0 1 {name=l284 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 -80 0 0 {name=xdcn
+W=20
+L=20
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=""
+}
+N 1820 -110 1820 -130 {}
+C {lab_pin.sym} 1820 -130 0 1 {name=l285 lab=VSS}
+N 1820 -50 1820 -30 {}
+C {lab_pin.sym} 1820 -30 0 1 {name=l286 lab=VSS}
+N 1780 -80 1760 -80 {}
+C {lab_pin.sym} 1760 -80 0 0 {name=l287 lab=vcn}
+N 1820 -80 1840 -80 {}
+C {lab_pin.sym} 1840 -80 0 1 {name=l288 lab=VSS}
+T {holds vcn while GN swings} 1860 -140 0 0 0.2 0.2 {}
