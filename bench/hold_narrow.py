@@ -11,31 +11,20 @@ from spicerun import BenchError, finish, prepare, start, substitute  # noqa: E40
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
-# Each deck with the buffers whose edge devices it weakens
-DECKS = (
-    ("zone", ROOT / "bench" / "hold_narrow_zone.spice", ("xprobe",),
-     ("zone_open_mv", "zone_narrow_mv", "source_shift_mv", "sink_shift_mv")),
-    ("hold", ROOT / "bench" / "hold_narrow.spice", ("xlumped", "xline"),
-     ("ripple_lumped_mv", "ripple_line_mv", "pulses_lumped", "pulses_line")),
-)
+ZONE_DECK = ROOT / "bench" / "hold_narrow_zone.spice"
+HOLD_DECK = ROOT / "bench" / "hold_narrow.spice"
+ZONE_FIGURES = ("zone_open_mv", "zone_narrow_mv", "shift_mv")
+HOLD_FIGURES = ("ripple_lumped_mv", "ripple_line_mv", "pulses_lumped", "pulses_line")
 TOP_CELL = "colbuf"
-PMOS = "sky130_fd_pr__pfet_g5v0d10v5"
 NMOS = "sky130_fd_pr__nfet_g5v0d10v5"
+PMOS = "sky130_fd_pr__pfet_g5v0d10v5"
 
-# The upper edge is set by the two PMOS sources from PU into GP, the lower
-# one by the two NMOS sinks from the bias line under the sink node of
-# colbuf_cmpn. Nets inside a child cell are named INSTANCE_NET, as Magic
-# names them in the flat extraction.
-SOURCE_GATE = "pu"
-SOURCE_CHANNEL = {"gp", "vdd"}
-SINK_GATE = "ibias"
-SINK_CHANNEL = {"xcmpn_sn", "vss"}
-EDGE_DEVICES = 2
-
-# The kit's mismatch coefficients in V um over the root of the gate area
-PMOS_COEFFICIENT = "12m"
-NMOS_COEFFICIENT = "8.2m"
-SIGMAS = 4
+# The zone edges are set by the two IN quarters of the pair: M1a against the
+# sources into GP, M1b against the sink under GN. Nets inside a child cell
+# are named INSTANCE_NET, as Magic names them in the flat extraction.
+PAIR_GATE = "in"
+UPPER_CHANNEL = {"xinput_d1a", "xinput_tail"}
+LOWER_CHANNEL = {"xinput_d1b", "xinput_tail"}
 
 FIGURE = re.compile(r"(\w+)\s*=\s*(\S+)")
 
@@ -112,53 +101,46 @@ def kit_devices(cells, cell, path, nets):
 
 
 def edge_devices(netlist):
+    """The fingers of M1a and M1b, which set the upper and the lower edge."""
     cells = read_cells(netlist)
     if TOP_CELL not in cells:
         raise BenchError(f"{netlist} has no subcircuit {TOP_CELL}")
     ports = cells[TOP_CELL][0]
     devices = kit_devices(cells, TOP_CELL, [], {port: port for port in ports})
-    sources = [device for device in devices if device["model"] == PMOS
-               and device["nets"][1] == SOURCE_GATE
-               and {device["nets"][0], device["nets"][2]} == SOURCE_CHANNEL]
-    sinks = [device for device in devices if device["model"] == NMOS
-             and device["nets"][1] == SINK_GATE
-             and {device["nets"][0], device["nets"][2]} == SINK_CHANNEL]
-    for kind, found in (("PMOS source", sources), ("NMOS sink", sinks)):
-        if len(found) != EDGE_DEVICES:
-            raise BenchError(f"found {len(found)} {kind}s of the zone edges in "
-                             f"{netlist}, not {EDGE_DEVICES}")
-        log(f"{kind}s: " + ", ".join(".".join(device["path"]) for device in found))
-    return sources, sinks
+    found = {}
+    for kind, channel in (("upper", UPPER_CHANNEL), ("lower", LOWER_CHANNEL)):
+        found[kind] = [device for device in devices if device["model"] == NMOS
+                       and device["nets"][1] == PAIR_GATE
+                       and {device["nets"][0], device["nets"][2]} == channel]
+        if not found[kind]:
+            raise BenchError(f"found no {kind} pair quarter in {netlist}")
+        log(f"{kind} edge: " + ", ".join(".".join(device["path"]) for device in found[kind]))
+    if len(found["upper"]) != len(found["lower"]):
+        raise BenchError(f"the pair quarters have {len(found['upper'])} and "
+                         f"{len(found['lower'])} fingers in {netlist}")
+    return found["upper"], found["lower"]
 
 
-# Write the deck
+# Write the decks
 
-def alter_lines(sources, sinks, buffers):
-    lines = []
-    for kind, devices, coefficient, sign, figure in (
-            ("source", sources, PMOS_COEFFICIENT, "-", "shift_source"),
-            ("sink", sinks, NMOS_COEFFICIENT, "+", "shift_sink")):
-        for index, device in enumerate(devices):
+def alter_lines(upper, lower, buffers, shift):
+    """Lines that move M1a up and M1b down in threshold by a shift in volts.
+
+    The shift may be a number or a deck vector."""
+    lines = [f"let shift = {shift}"]
+    for devices, sign in ((upper, "-"), (lower, "+")):
+        for device in devices:
             for buffer in buffers:
-                model = device["model"]
-                instance = "@m." + ".".join([buffer] + device["path"] + [f"m{model}"])
-                lines += [
-                    f"let area = 1e12*{instance}[w]*{instance}[l]",
-                    f"let shift = {SIGMAS}*{coefficient}/sqrt(area)",
-                ]
-                if index == 0 and buffer == buffers[0]:
-                    lines.append(f"let {figure} = shift")
-                lines += [
-                    f"let shift = {instance}[delvto] {sign} shift",
-                    f"alter {instance}[delvto] = $&shift",
-                ]
+                instance = "@m." + ".".join([buffer] + device["path"] + [f"m{device['model']}"])
+                lines += [f"let moved = {instance}[delvto] {sign} shift",
+                          f"alter {instance}[delvto] = $&moved"]
     return "\n".join(lines)
 
 
-def deck(template, header, netlist, sources, sinks, buffers):
+def deck(template, header, netlist, upper, lower, buffers, shift):
     return substitute(template, {
         "* INCLUDES": f".include {header}\n.include {netlist}",
-        "* EDGE DEVICES": alter_lines(sources, sinks, buffers),
+        "* EDGE DEVICES": alter_lines(upper, lower, buffers, shift),
     })
 
 
@@ -187,27 +169,24 @@ def main():
 
     try:
         # Find the edge devices
-        sources, sinks = edge_devices(netlist)
-
-        # Simulate the zone and the hold at once
+        upper, lower = edge_devices(netlist)
         prepare(folder)
-        runs = []
-        for name, template, buffers, names in DECKS:
-            text = deck(template, header, netlist, sources, sinks, buffers)
-            runs.append((name, names, start(folder, name, text)))
-            log(f"running {name}.sp")
-        figures = {}
-        problems = []
-        for name, names, process in runs:
-            try:
-                output = finish(folder, name, process)
-                figures.update(read_figures(output, names))
-                log(f"{name}: " + ", ".join(f"{key} {figures[key]}" for key in names))
-            except BenchError as problem:
-                problems.append(str(problem))
-        if problems:
-            raise BenchError("; ".join(problems))
-    except (BenchError, OSError) as problem:
+
+        # Measure the zone and the shift that closes it
+        text = deck(ZONE_DECK, header, netlist, upper, lower, ("xprobe",), "zone_open / 2")
+        log("running zone.sp")
+        figures = read_figures(finish(folder, "zone", start(folder, "zone", text)), ZONE_FIGURES)
+        log("zone: " + ", ".join(f"{key} {figures[key]}" for key in ZONE_FIGURES))
+        shift = float(figures["shift_mv"]) * 1e-3
+        if not 0 < shift < 0.02:
+            raise BenchError(f"the shift that closes the zone is {figures['shift_mv']} mV")
+
+        # Hold with the zone closed
+        text = deck(HOLD_DECK, header, netlist, upper, lower, ("xlumped", "xline"), f"{shift:.6g}")
+        log("running hold.sp")
+        figures.update(read_figures(finish(folder, "hold", start(folder, "hold", text)), HOLD_FIGURES))
+        log("hold: " + ", ".join(f"{key} {figures[key]}" for key in HOLD_FIGURES))
+    except (BenchError, OSError, ValueError) as problem:
         print(f"hold_narrow: error: {problem}", file=sys.stderr)
         return 1
 

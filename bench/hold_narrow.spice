@@ -62,11 +62,9 @@ set num_threads=1
 * pulse count would take for a limit cycle.
 option method=gear
 
-* Weaken the edge devices of both buffers
+* Close the zone of both buffers by moving M1a up and M1b down
 * bench/hold_narrow.py writes the lines for each view here, because the
 * extracted layout names its devices other than the schematic.
-let area = 0
-let shift = 0
 * EDGE DEVICES
 
 save v(out_lumped) v(out_line) i(vprobe_lumped) i(vprobe_line)

@@ -1,4 +1,4 @@
-Dead zone with its edge devices weakened
+Zone closed by the pair quarters
 
 * The includes of the corner and the cell come first, from bench/hold_narrow.py.
 * INCLUDES
@@ -19,26 +19,28 @@ xprobe vdd 0 bias_probe in_probe out_probe 0 0 0 0 0 vdd colbuf
 set num_threads=1
 save i(vforce) v(src_probe) v(level_probe)
 
-* Each DC point costs a full operating point, so the sweep covers only the
-* zone of mid code at the sign-off corners, whose edges lie within 1.5 mV
-* of zero with no mismatch.
+* Each DC point costs a full operating point, so the sweep steps 0.2 mV
+* over the zone of mid code, whose edges lie within 6 mV of zero at the
+* sign-off corners with no mismatch.
 * Find the edges of the open zone
 * The edges are the input offsets where the output sources and sinks 1 uA.
 let zone_open = 1e30
 let zone_narrow = 1e30
 let edge_source = 1e30
 let edge_sink = 1e30
-let area = 0
 let shift = 0
-let shift_source = 0
-let shift_sink = 0
-dc vdiff -4m 4m 0.1m
+let moved = 0
+dc vdiff -8m 8m 0.2m
 let input_offset = v(src_probe) - v(level_probe)
 meas dc edge_source find input_offset when i(vforce)=1u cross=1 > /dev/null
 meas dc edge_sink find input_offset when i(vforce)=-1u cross=1 > /dev/null
 let zone_open = edge_source - edge_sink
+if zone_open > 1e29
+  echo Error: the open zone was not measured
+  quit 1
+end
 
-* Weaken the edge devices
+* Move M1a up and M1b down by half the zone each
 * bench/hold_narrow.py writes the lines for each view here, because the
 * extracted layout names its devices other than the schematic.
 * EDGE DEVICES
@@ -46,7 +48,7 @@ let zone_open = edge_source - edge_sink
 * Find the edges of the narrowed zone
 let edge_source = 1e30
 let edge_sink = 1e30
-dc vdiff -4m 4m 0.1m
+dc vdiff -8m 8m 0.2m
 let input_offset = v(src_probe) - v(level_probe)
 meas dc edge_source find input_offset when i(vforce)=1u cross=1 > /dev/null
 meas dc edge_sink find input_offset when i(vforce)=-1u cross=1 > /dev/null
@@ -61,9 +63,8 @@ if zone_narrow >= zone_open
 end
 let zone_open_mv = 1e3*zone_open
 let zone_narrow_mv = 1e3*zone_narrow
-let source_shift_mv = 1e3*shift_source
-let sink_shift_mv = 1e3*shift_sink
-print zone_open_mv zone_narrow_mv source_shift_mv sink_shift_mv
+let shift_mv = 1e3*shift
+print zone_open_mv zone_narrow_mv shift_mv
 
 * Report the CPU time
 rusage time
