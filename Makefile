@@ -63,7 +63,7 @@ layout-png:
 test:
 	python3 -m pytest -q tests
 
-# Run every configuration, then fail on any FAIL or ERROR verdict
+# Run every configuration, then fail unless each ends on PASS or OPEN with exit 0
 signoff: netlist layout model
 	@test -n "$(CONFIGS)" || { echo "no signoff configuration in signoff/" >&2; exit 1; }
 	@mkdir -p build/signoff
@@ -76,8 +76,9 @@ signoff: netlist layout model
 	  tail -n 15 $$log; \
 	  verdict=$$(tail -n 1 $$log); \
 	  case "$$verdict" in \
-	    "SIGNOFF FAIL"*|"SIGNOFF ERROR"*) status=1 ;; \
-	    "SIGNOFF "*) test $$code -eq 0 || status=1 ;; \
+	    "SIGNOFF PASS"|"SIGNOFF PASS "*|"SIGNOFF OPEN"|"SIGNOFF OPEN "*) \
+	      test $$code -eq 0 || { echo "$$config ended on '$$verdict' with exit $$code" >&2; status=1; } ;; \
+	    "SIGNOFF "*) echo "$$config was not signed off: $$verdict" >&2; status=1 ;; \
 	    *) echo "$$config gave no verdict (exit $$code)" >&2; status=1 ;; \
 	  esac; \
 	done; \

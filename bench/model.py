@@ -360,7 +360,7 @@ def measure(bench):
         for line in outputs[name].splitlines():
             match = CENTRE.match(line.strip())
             if match:
-                centres[int(match[1])] = float(match[2]) * 1e-3
+                centres[int(match[1])] = reading(match[2], f"{name}: code {match[1]} centre") * 1e-3
     missing = sorted(set((MID_CODE,) + UP_CODES + DOWN_CODES) - set(centres))
     if missing:
         raise BenchError("no centre for codes " + ", ".join(map(str, missing)))
@@ -487,12 +487,27 @@ def gate_law(data, model, standing):
     return thresholds
 
 
+def reading(text, what):
+    """A finite number printed by ngspice."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"{what} is not a number ({text})")
+    if not math.isfinite(value):
+        raise BenchError(f"{what} is not finite ({text})")
+    return value
+
+
 def settle(output, name):
     figures = {}
     for line in output.splitlines():
         match = STEP_FIGURES.match(line)
         if match:
-            figures[match[1]] = float(match[2])
+            value = reading(match[2], f"{name}: {match[1]}")
+            # Refuse zero, because the settling error divides by the time
+            if value <= 0:
+                raise BenchError(f"{name}: {match[1]} is not above zero ({match[2]})")
+            figures[match[1]] = value
     missing = {"settle_rise_us", "settle_fall_us"} - set(figures)
     if missing:
         raise BenchError(f"{name} printed no " + ", ".join(sorted(missing)))

@@ -36,6 +36,9 @@ PLOT_BYTES = 100_000
 RERUN_TOLERANCE = 1e-3
 SETTLE_BAND_MV = 5
 
+# Name this script in every plot, in place of the matplotlib version
+GENERATOR = "scripts/datasheet.py, generated; do not edit"
+
 NUMBER = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
 LEVEL_LINE = re.compile(
     rf"trim: level ({NUMBER}) V: rising ({NUMBER}) mV, falling ({NUMBER}) mV")
@@ -476,7 +479,7 @@ def start_figure():
 def save_figure(pyplot, figure, name):
     path = PLOTS / name
     figure.tight_layout()
-    figure.savefig(path, dpi=100, metadata={"Software": None})
+    figure.savefig(path, dpi=100, metadata={"Software": GENERATOR})
     pyplot.close(figure)
     size = path.stat().st_size
     if size > PLOT_BYTES:

@@ -54,6 +54,9 @@ LEVEL_LINE = re.compile(r"trim: level (\S+) V: rising (\S+) mV, falling (\S+) mV
 FIGURE_LINE = re.compile(r"(offset_mv|zone_mv) = (\S+)")
 SAMPLE_FOLDER = re.compile(r"(?P<corner>\w+)_sample_(?P<number>\d+)")
 
+# Name this script in every plot, in place of the matplotlib version
+GENERATOR = "scripts/records.py, generated; do not edit"
+
 
 class RecordError(RuntimeError):
     pass
@@ -477,7 +480,7 @@ def write_csv(path, comments, header, rows):
 
 def save_plot(figure, path):
     path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, dpi=100)
+    figure.savefig(path, dpi=100, metadata={"Software": GENERATOR})
     size = path.stat().st_size
     log(f"wrote {path.relative_to(ROOT)} ({size // 1024} kB)")
     if size > 100 * 1024:

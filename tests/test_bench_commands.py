@@ -15,31 +15,28 @@ PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 
 SCHEMATIC = f"""* two levels
-.subckt colbuf_cmpp VDD PU GP
-xs0 GP PU VDD VDD {PFET} L=20 W=8 nf=1 ad='int((nf+1)/2) * W/nf * 0.29'
-xs1 GP PU VDD VDD {PFET} L=20 W=8 nf=1
-xs2 KA PU VDD VDD {PFET} L=20 W=8 nf=1
-.ends
-.subckt colbuf_cmpn VSS NB GN
-xk0 sn NB VSS VSS {NFET} L=12 W=6 nf=1
-xk1 sn NB VSS VSS {NFET} L=12 W=6
+.subckt colbuf_input VSS INP INN
+x1a d1a INP tail VSS {NFET} L=4 W=80 nf=1 ad='int((nf+1)/2) * W/nf * 0.29'
+x1b d1b INP tail VSS {NFET} L=4 W=80
 + nf=1
-xc sn NT GN VSS {NFET} L=1 W=6 nf=1
+x2a d2a INN tail VSS {NFET} L=4 W=80 nf=1
+x2b d2b INN tail VSS {NFET} L=4 W=80 nf=1
 .ends
 .subckt colbuf VDD VSS IBIAS IN OUT
-xcmpp VDD PU GP colbuf_cmpp
-xcmpn VSS IBIAS GN colbuf_cmpn
+xinput VSS IN OUT colbuf_input
+xbn GP IN OUT VSS {NFET} L=4 W=1 nf=1
 .ends colbuf
 """
 
 EXTRACTED = f"""* flat
 .subckt colbuf VDD VSS IBIAS IN OUT
-X46 gp pu VDD VDD {PFET} ad=2.32 pd=16.58 as=2.32 ps=16.58 w=8 l=20
-X47 VSS IBIAS xcmpn_sn VSS {NFET} w=6 l=12
-X104 VDD pu gp VDD {PFET} w=8 l=20
-X179 VSS IBIAS xcmpn_sn VSS {NFET} w=6 l=12
-X5 xcmpn_sn nt gn VSS {NFET} w=6 l=1
-C1 gp pu 2.8e-15
+X9 xinput_tail IN xinput_d1a VSS {NFET} w=40 l=4
+X92 xinput_tail IN xinput_d1b VSS {NFET} w=40 l=4
+X186 xinput_tail IN xinput_d1a VSS {NFET} w=40 l=4
+X198 xinput_tail IN xinput_d1b VSS {NFET} w=40 l=4
+X7 xinput_tail OUT xinput_d2a VSS {NFET} w=40 l=4
+X163 OUT IN gp VSS {NFET} w=1 l=4
+C1 IN OUT 9.6e-15
 .ends
 """
 
@@ -51,34 +48,44 @@ def names(devices):
 def test_edge_devices_of_the_schematic(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(SCHEMATIC)
-    sources, sinks = hold_narrow.edge_devices(netlist)
-    assert names(sources) == ["xcmpp.xs0", "xcmpp.xs1"]
-    assert names(sinks) == ["xcmpn.xk0", "xcmpn.xk1"]
+    upper, lower = hold_narrow.edge_devices(netlist)
+    assert names(upper) == ["xinput.x1a"]
+    assert names(lower) == ["xinput.x1b"]
 
 
 def test_edge_devices_of_the_extraction(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(EXTRACTED)
-    sources, sinks = hold_narrow.edge_devices(netlist)
-    assert names(sources) == ["x46", "x104"]
-    assert names(sinks) == ["x47", "x179"]
+    upper, lower = hold_narrow.edge_devices(netlist)
+    assert names(upper) == ["x9", "x186"]
+    assert names(lower) == ["x92", "x198"]
 
 
-def test_alter_lines_name_the_kit_device(tmp_path):
+def test_alter_lines_move_the_quarters_apart(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(EXTRACTED)
-    sources, sinks = hold_narrow.edge_devices(netlist)
-    text = hold_narrow.alter_lines(sources, sinks, ("xprobe",))
-    assert f"alter @m.xprobe.x46.m{PFET}[delvto] = $&shift" in text
-    assert f"alter @m.xprobe.x179.m{NFET}[delvto] = $&shift" in text
-    assert text.count("let shift_source = shift") == 1
-    assert text.count("let shift_sink = shift") == 1
+    upper, lower = hold_narrow.edge_devices(netlist)
+    text = hold_narrow.alter_lines(upper, lower, ("xprobe",), "0.0036")
+    lines = text.splitlines()
+    assert lines[0] == "let shift = 0.0036"
+    upper_index = lines.index(f"alter @m.xprobe.x9.m{NFET}[delvto] = $&moved")
+    lower_index = lines.index(f"alter @m.xprobe.x92.m{NFET}[delvto] = $&moved")
+    assert lines[upper_index - 1] == f"let moved = @m.xprobe.x9.m{NFET}[delvto] - shift"
+    assert lines[lower_index - 1] == f"let moved = @m.xprobe.x92.m{NFET}[delvto] + shift"
+    assert text.count("alter ") == 4
 
 
-def test_a_missing_edge_device_stops_the_bench(tmp_path):
+def test_a_missing_pair_quarter_stops_the_bench(tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(EXTRACTED.replace("X104 VDD pu gp", "X104 VDD pu ka"))
-    with pytest.raises(spicerun.BenchError, match="found 1 PMOS source"):
+    netlist.write_text(EXTRACTED.replace("xinput_d1b", "xinput_d2b"))
+    with pytest.raises(spicerun.BenchError, match="no lower pair quarter"):
+        hold_narrow.edge_devices(netlist)
+
+
+def test_unequal_finger_counts_stop_the_bench(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(EXTRACTED.replace("X198 xinput_tail IN xinput_d1b", "X198 xinput_tail IN xinput_d1a"))
+    with pytest.raises(spicerun.BenchError, match="3 and 1 fingers"):
         hold_narrow.edge_devices(netlist)
 
 
@@ -104,6 +111,25 @@ def test_trimdac_reads_a_weak_bit_five():
         edges[code] = (sink - 0.5, source - 0.5)
     figures = trimdac.figures(edges)
     assert figures["step_min_mv"] == pytest.approx(0.4)
+
+
+def edges_of_steps(steps_mv, zone_mv=0.35):
+    centres = [0.0]
+    for step in steps_mv:
+        centres.append(centres[-1] + step)
+    return {code: (centre - centres[32] - zone_mv / 2, centre - centres[32] + zone_mv / 2)
+            for code, centre in enumerate(centres)}
+
+
+@pytest.mark.parametrize("wide_code, narrow_code", [(40, 20), (20, 40)])
+def test_trimdac_step_max_of_unequal_steps(wide_code, narrow_code):
+    steps = [0.9] * 63
+    steps[wide_code] = 1.4
+    steps[narrow_code] = 0.5
+    figures = trimdac.figures(edges_of_steps(steps))
+    assert figures["step_max_mv"] == pytest.approx(1.4)
+    assert figures["step_min_mv"] == pytest.approx(0.5)
+    assert figures["zone_mv"] == pytest.approx(0.35)
 
 
 def test_trimdac_segments_cover_every_code_once():

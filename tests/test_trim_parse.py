@@ -115,12 +115,67 @@ def test_check_figures():
     assert errors[("rise", 2.0)] == pytest.approx(-2.5)
 
 
+def run2_values(errors_mv, currents_ua=None):
+    """Run 2's values in V and A, from errors in mV and currents in uA."""
+    values = {f"e{key}": error * 1e-3 for key, error in errors_mv.items()}
+    for key in errors_mv:
+        values[f"i{key}"] = (currents_ua or {}).get(key, 9.0) * 1e-6
+    return values
+
+
+def errors_at(rise_low, fall_low, rise_high, fall_high):
+    return {"rise_1500": rise_low, "fall_1500": fall_low,
+            "rise_2000": rise_high, "fall_2000": fall_high}
+
+
+@pytest.mark.parametrize("errors, worst", [
+    pytest.param(errors_at(-3.5, -2.0, 1.0, 2.5), 3.5, id="negative_first"),
+    pytest.param(errors_at(1.0, 2.5, -3.5, -2.0), 3.5, id="negative_last"),
+    pytest.param(errors_at(0.5, -3.0, 1.0, 1.5), 3.0, id="negative_falling"),
+    pytest.param(errors_at(-1.0, 1.5, 3.0, 0.5), 3.0, id="positive_rising"),
+])
+def test_static_error_is_largest_magnitude(errors, worst):
+    static_error_mv, _, _, _ = trim.check_figures(run2_values(errors), [1.5, 2.0])
+    assert static_error_mv == pytest.approx(worst)
+
+
+@pytest.mark.parametrize("errors", [
+    pytest.param(errors_at(-0.2, 0.3, -0.9, 0.6), id="narrow_first"),
+    pytest.param(errors_at(-0.9, 0.6, -0.2, 0.3), id="narrow_last"),
+])
+def test_zone_is_narrowest_level(errors):
+    _, zone_mv, _, _ = trim.check_figures(run2_values(errors), [1.5, 2.0])
+    assert zone_mv == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("currents", [
+    pytest.param(errors_at(12.5, 9.0, 10.0, 8.0), id="rising_first"),
+    pytest.param(errors_at(8.0, 10.0, 9.0, 12.5), id="falling_last"),
+])
+def test_iq_is_largest_current(currents):
+    errors = errors_at(0.1, 0.4, 0.2, 0.5)
+    _, _, iq_ua, _ = trim.check_figures(run2_values(errors, currents), [1.5, 2.0])
+    assert iq_ua == pytest.approx(12.5)
+
+
 def test_worst_ripple():
     values = {"e16_low_below": 5e-3, "p16_low_below": 0.2e-3,
               "p48_high_above": 3e-3, "irise_1500": 9e-6}
     ripple, where = trim.worst_ripple(values)
     assert ripple == pytest.approx(3.0)
     assert where == "48_high_above"
+
+
+@pytest.mark.parametrize("first, last, worst, where", [
+    (0.4e-3, 2.0e-3, 2.0, "48_high_above"),
+    (2.0e-3, 0.4e-3, 2.0, "16_low_below"),
+])
+def test_worst_ripple_either_order(first, last, worst, where):
+    values = {"p16_low_below": first, "e16_low_below": 9e-3,
+              "prise_1500": 1.1e-3, "p48_high_above": last}
+    ripple, name = trim.worst_ripple(values)
+    assert ripple == pytest.approx(worst)
+    assert name == where
 
 
 # Compare mismatch draws
