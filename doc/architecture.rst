@@ -19,8 +19,8 @@ Signal path
        \-> M1b --cascodes--> DX <-- 4U (PMOS units) + I_D copy          |
    OUT --> M2a, M2b --cascodes--> VDD                                   |
                                                                         |
-   GP: MPD (and its shunt) --> MP ---+                                  |
-   DX --fold cascode--> GN: 2U sink, MND (and its shunt) --> MN ---+--> OUT
+   GP: MPD, clamp on vcp --> MP ---+                                    |
+   DX --fold cascode--> GN: 2U + 7 Iu sink, MND, clamp on vcn --> MN --> OUT
    TRIM[5:0] -> [colbuf_trimdac] I_D = (7 + code) Iu into GP and DX
 
 ``colbuf_cmpp`` is the node GP. The PMOS sources push 2U plus the DAC current
@@ -37,12 +37,13 @@ With U = 0.5 uA and the DAC unit Iu = U/36 (13.9 nA), one quarter carries
 
 .. code-block:: text
 
-   upper edge:  I(M1a) = 2U + I_D - 6 Iu   = 72 + 7 + code - 6    (105 at mid code)
-   lower edge:  I(M1b) = 4U + I_D - 2U     = 144 + 7 + code - 72  (111 at mid code)
+   upper edge:  I(M1a) = 2U + I_D + 1 Iu      = 72 + 7 + code + 1        (112 at mid code)
+   lower edge:  I(M1b) = 4U + I_D - 2U - 7 Iu = 144 + 7 + code - 72 - 7 (104 at mid code)
 
-At mid code both edges sit three units inside the balance current, so the
-zone overlaps by three units on each side and each comparator node carries a
-standing current of about 3 Iu. Every term is a count of one unit geometry:
+At mid code each edge sits four units outside the balance current, so the
+zone is 8 Iu wide (7.3 mV at tt, ``hold_narrow`` zone deck, schematic). One
+PMOS unit fed by a DAC unit adds into GP, and seven DAC units join the 2U
+sink under GN. Every term is a count of one unit geometry:
 NMOS units of W/L 6/12 for the tail, the sinks, the reference and the DAC,
 and PMOS units of W/L 8/20 for every source, each mirrored from a diode of
 the same unit. The zone centre at mid code is therefore a ratio of counts and
@@ -107,14 +108,14 @@ the tail cascode, so every NMOS unit runs at the tail's VDS. The DAC diode has
 one pair for bit 5 its units sat 50 mV below the diode, and the DAC current at
 mid code was 0.4 % short at tt.
 
-Damping and standing current
-----------------------------
+Damping and slewing
+-------------------
 
 The loop is the comparator transconductance gm1 / 2 into the output
 integrator. A 0.5 pF MIM capacitor goes from OUT into KA, the node between
 the two cascodes of M1a, and another into DX. Both nodes carry their full
 quarter current at all times and do not swing. With the mirror ratios
-N_p = 571 (MP 80/0.5 against MPD 0.42/1.5) and N_n = 357 (MN 25/0.5 against
+N_p = 571 (MP 160/1 against MPD 0.42/1.5) and N_n = 357 (MN 40/0.8 against
 MND 0.42/3), the loop and the slew rate are
 
 .. code-block:: text
@@ -123,8 +124,7 @@ MND 0.42/3), the loop and the slew rate are
    SR      = (I_T / 4) / (C_d + C_L / N)
 
 With I_T / 4 = 1.5 uA and C_d = 0.5 pF, the near end of the line slews at
-about 2.1 V/us rising and 2.2 V/us falling at tt, once the 0.14 uA that each
-saturated shunt keeps is taken off the slewing current.
+about 2 V/us at tt.
 
 Two boost devices of W/L 1/4 take over the first part of a large step. An
 NMOS from GP to OUT and a PMOS from GN to OUT (body on VDD) have their gates
@@ -133,26 +133,79 @@ with body effect, and then pulls GP down (or GN up) and turns MP (or MN) fully
 on. The comparators slew the rest of the step as above, and at rest both
 devices are off.
 
-At the zone edge the first circuit's comparator nodes integrated slowly,
-because MPD and MND carried almost no current. Here the three-unit overlap
-keeps about 3 Iu flowing in each node. A shunt of 28 fingers of MPD's width
-and length sits beside it, and one of 40 fingers of MND beside MND. Each
-shunt takes most of its node's standing current, so MP and MN carry about
-1.7 uA at rest (tt). The fingers have the diode's own width because the
-kit's narrow devices carry more current per micron: a 4.2/1 PMOS diode
-carries only about 1.35 times the current of a 0.42/1 one at the same gate
-voltage. The PMOS shunt is one device of 28 fingers. The NMOS shunt is five
-devices of eight fingers, because the kit's model bins at L = 3 um leave no
-model for 40 or 10 fingers of 0.42 um in the HSPICE compatibility mode. Drawn
-as fingers, the shunts sit in one compact block on each node.
+Rest state
+----------
 
-A limiter in series with each shunt caps it near ten DAC units (0.14 uA), so
-the slewing current goes to MPD and MND. The PMOS limiter is five 2/5 devices
-on a line that two DAC units set through a sixth, and the NMOS limiter is ten
-1/2 devices gated by ND. Both run near weak inversion and drop only 15 to
-19 mV at the standing current. Keep the limiter devices small: ten DAC units
-of W/L 6/12 in triode put about 0.8 pF on the shunt's source node, and the
-falling step then started about 0.1 us late.
+Inside the zone GP receives more current than M1a takes, and GN less than
+the sink takes. A clamp takes the surplus at each node: two PMOS devices
+from GP to VSS with their gates on ``vcp``, and two NMOS devices from VDD to
+GN with their gates on ``vcn``. Each clamp forms a translinear loop with its
+output device, because the gate-source voltages of MP and of the clamp add
+up to VDD - vcp. A replica sets vcp: R1p, a quarter of MP's width at MP's
+length (64/1), carries 2 Iu from VDD, and R2p, one clamp's size (10/1), is
+stacked under it with 1 Iu. In weak inversion the loop gives
+
+.. code-block:: text
+
+   I_MP x I_clamp = (W_MP / W_R1p) (W_clamp / W_R2p) x 2 Iu x 1 Iu = K_p
+   I_clamp        = e_p + I_MPD,  e_p the surplus at GP
+   I_MP           = K_p / e_p  inside the zone
+
+and the mirror image holds at GN with R1n (16/0.8, a quarter of MN) and
+R2n. K is a product of DAC unit currents and device ratios, so it tracks
+the corners with Iu. The output rests where MP and MN carry the same
+current, e_p + e_n = w, so
+
+.. code-block:: text
+
+   I_x = (K_p + K_n) / w,   e_p / e_n = K_p / K_n
+
+With w = 8 Iu and K near 24 Iu2 a side, I_x is near 0.1 uA. A node's
+conductance is (I_clamp + I_MPD) / nUt, about 1.2 uS at the rest point
+(e near 4 Iu) and 2 sqrt(K / N) / nUt, about 0.14 uS, at the edge. After
+an approach the output creeps from the edge to the rest point with a time
+constant near C w_v / (4 I_x), about 2 us on the line at tt, and ten times
+faster on 10 pF.
+
+The figures below come from a probe deck that forces OUT and ramps IN slowly
+(schematic, nominal part, with zero-volt probes in series with MP, MN and
+the clamps). The rest point is where MP and MN carry the same current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rest current, 1.5 V / mid / VDD - 0.5 V
+     - Rest point, 1.5 V / VDD - 0.5 V
+     - Idle current
+   * - tt
+     - 84 / 90 / 95 nA
+     - +0.04 / +1.26 mV
+     - 12.6 to 13.1 uA
+   * - ss_cold (4.5 V, -40 C)
+     - 77 / 85 / 80 nA
+     - -0.04 / +0.95 mV
+     - 12.6 to 13.0 uA
+   * - ff_hot (5.5 V, 105 C)
+     - 100 / 110 / 125 nA
+     - +0.24 / +1.92 mV
+     - 12.7 to 13.3 uA
+
+MP is 160/1 and MN 40/0.8 because the rest point moves with K_p / K_n, and
+the drain voltage of a short output device changes K. In weak inversion a
+PMOS of L = 0.5 um carries 6.5 times more current at 4.5 V of drain voltage
+than at 0.5 V, and an NMOS 5.8 times. At L = 1 um the ratios are 1.5 and
+1.27, and at L = 0.8 um the NMOS ratio is 1.8 (hand-run ngspice, tt, 27 C).
+MN keeps the shorter length for the falling step at ff_hot.
+
+The zone width spreads with mismatch by 1.5 to 2 Iu sigma, and the rest
+current moves as 1/w. ``hold_narrow`` closes the zone of the nominal part
+edge to edge with the pair quarters, which is about 4 sigma and the point
+where the loop is weakest. The wide side is weak in another way: at
+w = 14 Iu the rest current halves and the creep on the line outlasts the
+hold window (review case 43). Decoupling devices of 20/20 hold vcp and vcn
+while GP and GN swing, which shortened the falling settling at ff_hot from
+2.98 to 2.81 us before MN was shortened (``step``, schematic).
 
 Budgets
 -------
@@ -172,26 +225,30 @@ Budgets
      - 0.6 uA
    * - bias lines PW, NT, PC, PU (two units), the DAC diode and the two followers
      - 4.0 uA
-   * - standing current in MP and MN, nominal
-     - about 1.7 uA
-   * - total (specification 16 uA, stretch 10 uA)
-     - about 15 uA
+   * - zone units, replica branches and clamp currents
+     - 0.2 uA
+   * - rest current in MP and MN, nominal
+     - about 0.1 uA
+   * - total (specification 16 uA, stretch 10 uA), ``iq`` schematic
+     - 13.1 uA
 
 The matching figures are given by the ``trim`` run with its 20 samples a
 corner. Every random term is a current-ratio error of a unit array or the
 threshold of one pair quarter. The PU line sets the PMOS source currents of
 the whole part, and through the DAC diode the DAC current, so its error moves
 the two edges by different amounts. It therefore adds to the untrimmed offset
-and changes the overlap, and with it the standing current and the idle
-current of the part. The line is built from two feeder units and two PMOS
+and changes the zone width, and with it the rest current of the part. The line is built from two feeder units and two PMOS
 reference units, which halves the variance of its error for 0.5 uA more
 supply current. The two feeders share one cascode stack of 6 um, which has
 the geometry of the reference cascode and puts the feeders at the
-reference's drain voltage. One unit more of standing current at GP raises
-the idle current by about 0.4 uA at tt (op, schematic).
+reference's drain voltage.
 
 Behaviour model
 ---------------
+
+The model below was written for the earlier cell, whose comparator nodes
+overlapped by three units. It has no clamp or rest law yet, so it is fitted
+to a cell that it no longer describes, and ``model_settle`` stays open.
 
 ``model/colbuf.va`` has the pins of ``colbuf`` in the same order and is
 compiled by OpenVAF (``make model``). It uses smooth functions and ``ddt``

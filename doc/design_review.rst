@@ -299,3 +299,139 @@ been simulated. The cases and the runs that cover them follow.
      - minor
      - Slew and bias figures corrected.
      - This table and the results in the README.
+
+Review of the drawn buffer
+--------------------------
+
+The drawn buffer was measured at every corner with 20 samples (extracted).
+Its comparator nodes overlapped by three units, so MP and MN carried 1.2 to
+2.3 uA at rest. The cases below were found then, and each names what now
+covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - 28
+     - No dead zone. The rest current was a difference of 100 to 180 Iu
+       currents, and the idle current read 14.1 to 18.5 uA over 20 parts.
+     - serious
+     - Zone of 8 Iu with a translinear rest, K a product of DAC units.
+     - ``iq`` 13.1 uA (schematic, tt). ``trim`` prints ``rest_ua`` per
+       sample, held by the project row ``rest_current``.
+   * - 29
+     - The narrowed hold ran on the side that adds overlap.
+     - serious
+     - ``hold_narrow`` closes the zone edge to edge with the pair quarters,
+       where the loop is weakest.
+     - ``hold_narrow`` at tt: zone 7.33 mV closed to 0.23 mV, ripple
+       0.003 mV on 10 pF and 0.004 mV on the line, no pulse (schematic).
+       Held at mid range only, the other two levels are listed.
+   * - 30
+     - The error moved with the level by 4.65 mV in one ff_hot part.
+     - moderate
+     - Output devices of L = 1 um (MP) and 0.8 um (MN), rest current near
+       0.1 uA.
+     - The rest point moves 1.2 mV at tt and 1.7 mV at ff_hot over the
+       level range (probe deck, schematic). Listed against the 0.5 mV aim.
+   * - 31
+     - Settling at the 5.5 V crossings was run on the schematic only.
+     - serious
+     - Not run on this cell yet.
+     - Listed.
+   * - 32
+     - NT's label said 0.1 uA where it carries 0.5 uA.
+     - moderate
+     - Not changed yet.
+     - Listed.
+   * - 33
+     - The behaviour model has no node for KA or DX.
+     - serious
+     - Left to the model's refit on this cell.
+     - ``model_settle``, listed.
+   * - 34
+     - A pending reason quoted a figure of an earlier shunt.
+     - moderate
+     - Every pending reason rewritten for the cell as it stands.
+     - signoff/pending.
+   * - 35
+     - Measurement code without known-answer tests.
+     - moderate
+     - Tests for the model bench's parsers and fits, worst-of picks in both
+       orders and garbled input.
+     - pytest.
+   * - 36
+     - Loose ends in figures, plots, the Makefile and CI.
+     - moderate
+     - PNG text chunks naming the generator, only SIGNOFF PASS or OPEN
+       accepted, ``openvaf`` checked by CI.
+     - pytest, ``.ci/run``.
+   * - 37
+     - The drawn cell is about ten times the area its gate area needs.
+     - moderate
+     - Not changed. The cell grew to 172,060 um2 with the larger output
+       devices and the replicas.
+     - ``colbuf.area_um2`` of ``colbuf_core``.
+   * - 38 to 42
+     - Cases of the first revision of the rest state (passive clamp at a
+       fixed margin, zone trim, NT current, budget).
+     - serious
+     - Rest set by a current ratio, no zone trim, NT unchanged.
+     - See the cases below.
+
+Review of the rest state
+------------------------
+
+One reader, given the specification, the revision and the prototype
+netlist, worked cases through the translinear rest with two short ngspice
+decks of the prototype and by hand. The cell was built before this review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - 43
+     - The wide side of the zone creeps. A part with w near 14 Iu at ff_hot
+       overshoots to +11.6 mV on the line and creeps back with a time
+       constant of about 7.5 us: 3.07 mV peak to peak from 5 to 25 us
+       after a 1.5 V to 3.0 V step, and 4.9 mV from its rest 3 us after the
+       step. At 7 to 8 us the two approaches still differ by 1.4 to 3.6 mV.
+       No K meets both 4-sigma sides with a passive clamp.
+     - serious
+     - Not fixed. The active clamp of the revision raises the rest
+       conductance without raising I_x.
+     - Listed. ``trim`` reads the approaches in every sample.
+   * - 44
+     - At 4 sigma narrow the rest current is 1.2 to 1.5 uA, and once the
+       zone closes MP copies the overlap at N_p = 571, so one unit of
+       overlap costs 3.5 uA of idle current.
+     - moderate
+     - Not fixed, tied to case 43.
+     - ``hold_narrow`` at w near 0, ``iq_samples``.
+   * - 45
+     - The level error scales with w, not with the rest current: 0.14 w
+       over the level range, 2.0 to 2.5 mV in a wide part.
+     - moderate
+     - Not fixed. A replica whose drain follows OUT would remove it.
+     - ``trim`` per-level errors, listed.
+   * - 46
+     - Falling settling at ff_hot was 2.90 us on the schematic, which the
+       extraction may push past 3 us.
+     - serious
+     - MN at L = 0.8 um, decoupled clamp gates: 2.69 us (schematic).
+     - ``step`` at ff_hot, extracted.
+
+Checked and found sound by the reader: headroom of every new stack at
+ss_cold and 4.5 V (gns 0.23 V, gnu 0.46 V, vcp 2.12 V), MPD's share of the
+rest (0.2 nA), the replica and clamp threshold mismatch (sigma of ln K 0.14
+PMOS and 0.12 NMOS), the idle current and the hold on 10 pF.
