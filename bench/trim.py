@@ -11,6 +11,7 @@ import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import hold_narrow  # noqa: E402
 from spicerun import SPICEINIT  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -46,6 +47,13 @@ SECTION_OHMS = 200
 SECTION_FARADS = 10e-12
 FAR_END = f"line{SECTIONS}"
 
+# Output devices by kit model, gate net and rail, with OUT at the other end
+OUTPUT_NET = "out"
+OUTPUT_DEVICES = {
+    "mp": (hold_narrow.PMOS, "gp", "vdd"),
+    "mn": (hold_narrow.NMOS, "gn", "vss"),
+}
+
 # Mark the delvto listing, which holds the whole mismatch draw
 DRAW_BEGIN = "draw listing begin"
 DRAW_END = "draw listing end"
@@ -73,6 +81,17 @@ def level_name(level):
     return f"{round(level * 1000):04d}"
 
 
+def rest_levels(vdd):
+    """The lowest and highest judged levels and the one nearest mid range."""
+    levels = judged_levels(vdd)
+    middle = (vdd + 1) / 2
+
+    # Take the lower level on a tie, as at 4.5 and 5.5 V, where mid range
+    # falls halfway between two levels of the grid.
+    nearest = min(levels, key=lambda level: (abs(level - middle), level))
+    return sorted({levels[0], nearest, levels[-1]})
+
+
 def code_bits(code):
     return [(code >> bit) & 1 for bit in range(BITS)]
 
@@ -96,6 +115,35 @@ class Schedule:
     def pwl(self):
         return "pwl(" + " ".join(f"{time:.9g} {value:.6g}"
                                  for time, value in self.points) + ")"
+
+
+# Find the output devices
+
+def output_devices(netlist):
+    """Every finger of MP and of MN in the cell netlist, found by its nets."""
+    try:
+        cells = hold_narrow.read_cells(netlist)
+        if hold_narrow.TOP_CELL not in cells:
+            raise BenchError(f"{netlist} has no subcircuit {hold_narrow.TOP_CELL}")
+        ports = cells[hold_narrow.TOP_CELL][0]
+        devices = hold_narrow.kit_devices(cells, hold_narrow.TOP_CELL, [],
+                                          {port: port for port in ports})
+    except hold_narrow.BenchError as problem:
+        raise BenchError(str(problem)) from None
+    found = {}
+    for name, (model, gate, rail) in OUTPUT_DEVICES.items():
+        found[name] = [device for device in devices if device["model"] == model
+                       and device["nets"][1] == gate
+                       and {device["nets"][0], device["nets"][2]} == {OUTPUT_NET, rail}]
+        if not found[name]:
+            raise BenchError(f"found no {name.upper()} in {netlist}: no {model} "
+                             f"with gate {gate} between {OUTPUT_NET} and {rail}")
+    return found
+
+
+def drain_current(device):
+    """The ngspice vector of a kit MOS's drain current in the bench's xd."""
+    return "@m." + ".".join(["xd", *device["path"], f"m{device['model']}"]) + "[id]"
 
 
 # Build the decks
@@ -183,8 +231,11 @@ def production_deck(header, netlist, corner):
     return text, measures
 
 
-def check_deck(header, netlist, corner, vdd, code):
+def check_deck(header, netlist, corner, vdd, code, outputs=None):
+    """Run 2's deck, which also reads the rest current of each device in outputs."""
+    outputs = outputs or {}
     levels = judged_levels(vdd)
+    rests = rest_levels(vdd)
     drive = Schedule(RISING_ENTRY)
     measures = []
     for direction, sequence, entry in (
@@ -196,11 +247,24 @@ def check_deck(header, netlist, corner, vdd, code):
             start, stop = drive.hold(level, HOLD)
             measures += window_measures(suffix, start, stop)
             measures.append((f"i{suffix}", "avg", "supply", start, stop))
+            if level in rests:
+                measures += [(f"r{name}_{suffix}", "avg", f"rest_{name}", start, stop)
+                             for name in outputs]
+
+    # Add the fingers' drain currents without a sign. ngspice gives a kit
+    # MOS's [id] in the sense the channel conducts, whichever end the
+    # extraction names the drain, so a reversed finger reads the same.
+    saves = ["i(vdd)"]
+    lets = [("supply", "-i(vdd)")]
+    for name, fingers in outputs.items():
+        saves += [drain_current(device) for device in fingers]
+        lets.append((f"rest_{name}", " + ".join(drain_current(device)
+                                                 for device in fingers)))
+
     pins = " ".join("vdd" if bit else "0" for bit in code_bits(code))
     text = deck(f"* colbuf trim run 2, {corner}, code {code}",
                 header, netlist, "", vdd, f"vdrive drive 0 {drive.pwl()}",
-                pins, drive.time, measures,
-                saves=["i(vdd)"], lets=[("supply", "-i(vdd)")])
+                pins, drive.time, measures, saves=saves, lets=lets)
     return text, measures, levels
 
 
@@ -229,6 +293,32 @@ def check_figures(values, levels):
     iq_ua = max(values[f"i{direction}_{level_name(level)}"] * 1e6
                 for direction in ("rise", "fall") for level in levels)
     return static_error_mv, zone_mv, iq_ua, errors
+
+
+def rest_figures(values, levels, names):
+    """Largest rest current in uA of the named devices, and every reading."""
+    currents = {}
+    problems = []
+    for name in names:
+        for direction in ("rise", "fall"):
+            for level in levels:
+                key = f"r{name}_{direction}_{level_name(level)}"
+                value = values.get(key)
+                if value is None:
+                    problems.append(f"rest current {key} is missing")
+                    continue
+
+                # Refuse a reading of exactly zero as well, which no
+                # conducting device gives and which would pass the limit.
+                if not math.isfinite(value) or value == 0:
+                    problems.append(f"rest current {key} reads {value}")
+                    continue
+                currents[(name, direction, level)] = abs(value) * 1e6
+    if not currents and not problems:
+        problems.append("no rest current was read")
+    if problems:
+        raise BenchError("; ".join(problems))
+    return max(currents.values()), currents
 
 
 def worst_ripple(values):
@@ -392,6 +482,10 @@ def main():
     try:
         (folder / ".spiceinit").write_text(SPICEINIT)
         netlist_before = netlist_digest(netlist)
+        outputs = output_devices(netlist)
+        log("output devices: " + "; ".join(
+            f"{name.upper()} " + ", ".join(".".join(device["path"]) for device in fingers)
+            for name, fingers in outputs.items()))
 
         # Measure at production conditions
         log(f"{corner} seed {seed}: run 1 at {PRODUCTION_TEMP:g} C, "
@@ -410,7 +504,7 @@ def main():
 
         # Check every level at the corner
         log(f"run 2 at {temp:g} C, {vdd:g} V, code {code}")
-        text, measures, levels = check_deck(header, netlist, corner, vdd, code)
+        text, measures, levels = check_deck(header, netlist, corner, vdd, code, outputs)
         output = simulate(folder, "run2", text, temp)
         values = read_measures(output, measures)
         if netlist_digest(netlist) != netlist_before:
@@ -422,6 +516,12 @@ def main():
         for level in levels:
             log(f"level {level:.1f} V: rising {errors[('rise', level)]:+.3f} mV, "
                 f"falling {errors[('fall', level)]:+.3f} mV")
+        rests = rest_levels(vdd)
+        rest_ua, currents = rest_figures(values, rests, outputs)
+        for level in rests:
+            log(f"rest at {level:.1f} V: " + "; ".join(
+                f"{name.upper()} {currents[(name, 'rise', level)]:.4f} uA rising, "
+                f"{currents[(name, 'fall', level)]:.4f} uA falling" for name in outputs))
     except (BenchError, OSError) as problem:
         print(f"trim: error: {problem}", file=sys.stderr)
         return 1
@@ -431,6 +531,7 @@ def main():
     print(f"static_error_mv = {static_error_mv:.4f}")
     print(f"iq_ua = {iq_ua:.4f}")
     print(f"zone_mv = {zone_mv:.4f}")
+    print(f"rest_ua = {rest_ua:.4f}")
     return 0
 
 
