@@ -1157,3 +1157,38 @@ integration only moved the abort to 184 us and took 7 minutes. The slope is
 now a node of the model in volts per microsecond, solved at the scale of the
 other nodes. The deck then ran its 50 parts in 5 s, and the ``step`` case
 with the tt, ss_cold and ff_hot cards settles as before to 1 ns.
+
+Rest current followed the output level
+--------------------------------------
+
+The first translinear rest kept MP at 80/0.5 and MN at 25/0.5. Inside the
+zone their currents at rest ran from 100 to 700 nA and the rest point moved
+by about 2.2 mV over the level range (probe deck with OUT forced, schematic,
+tt). A short device in weak inversion carries 6.5 times (PMOS) and 5.8 times
+(NMOS) more current at 4.5 V of drain voltage than at 0.5 V, so K of each
+side follows OUT while the replica's does not. MP went to 160/1 and MN to
+40/0.8, where the ratios are 1.5 and 1.8, and the rest point now moves by
+1.2 mV at tt and 1.7 mV at ff_hot.
+
+Falling step rang at ff_hot
+---------------------------
+
+With MN at 50/1 the falling step at ff_hot settled in 3.05 us (``step``,
+schematic). MN slews at about 200 uA until the near end passes the input,
+the far end undershoots by 58 mV, MP fires about 20 uA back, and the far end
+then rises 13 mV above the input while GN climbs from 0.15 V to its rest.
+The clamp's gate line vcn followed GN down through the clamp's gate
+capacitance, so GN fell further than the clamp current needed. Clamps and
+clamp replicas of 10/1 instead of 4/2.5, 20/20 decoupling devices on vcn and
+vcp, and MN at 40/0.8 brought the fall to 2.69 us on the schematic and
+2.998 us on the extraction (``step``, ff_hot). The undershoot and the MP
+pulse remain, so the margin is thin.
+
+Probe sweeps that did not converge
+----------------------------------
+
+A DC sweep of IN with OUT forced gave output currents that changed sign
+from point to point, because each operating point fell back to a transient
+start with the DAC line's start-up injector in an arbitrary state. The
+probe deck now ramps IN across each level in 240 us with OUT forced, which
+is slow against every node of the cell, and reads the currents on the way.
