@@ -347,8 +347,8 @@ covers it.
    * - 32
      - NT's label said 0.1 uA where it carries 0.5 uA.
      - moderate
-     - Not changed yet.
-     - Listed.
+     - NT keeps 0.5 uA and its label in colbuf_bias says so.
+     - Reading. The VDS print of case 39 is listed.
    * - 33
      - The behaviour model has no node for KA or DX.
      - serious

@@ -115,7 +115,8 @@ N -20 400 -40 400 {}
 C {lab_pin.sym} -40 400 0 0 {name=l23 lab=PW}
 N 20 400 40 400 {}
 C {lab_pin.sym} 40 400 0 1 {name=l24 lab=VDD}
-T {a fifth of PW, 0.1 uA} 60 340 0 0 0.2 0.2 {}
+T {same as PW, 0.5 uA, which the NT diode
+needs to hold every NMOS unit near 0.3 V of VDS} 60 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 -400 0 0 {name=xnt
 W=1
 L=10

@@ -8,22 +8,26 @@ column line of about 2 kOhm and 100 pF.
 An NMOS pair split into four quarters compares IN with OUT. Each of two
 current comparators holds the drain current of one IN quarter against a fixed
 current built from unit devices, and switches a PMOS or an NMOS
-common-source output device through a diode mirror. Near balance both
-comparator nodes keep a standing current of about three DAC units, so the
-output holds without a limit cycle, and a current-limited shunt of fingers
-of the mirror diodes' width keeps the output devices from copying most of it.
-Two small devices gated by IN pull GP or GN during a large step and are off
-at rest. A 6-bit current DAC moves both edges together to cancel the offset,
-and a production tester picks its code. The design is described in `doc/architecture.rst`, and `doc/datasheet.rst` is the user guide.
+common-source output device through a diode mirror. At balance each
+comparator node is four DAC units away from its edge, so the zone is eight
+units wide. Inside it a clamp takes each node's surplus, and the clamp and
+the output device form a translinear loop whose product of currents is set
+by a replica of DAC unit currents, so MP and MN rest near 0.1 uA, a ratio of
+currents rather than a difference of large ones. Two small devices gated by
+IN pull GP or GN during a large step and are off at rest. A 6-bit current
+DAC moves both edges together to cancel the offset, and a production tester
+picks its code. The design is described in `doc/architecture.rst`, and
+`doc/datasheet.rst` is the user guide.
 
 ```
  IBIAS --> [colbuf_bias] NT PC PU PW ND ------------------------------+
  IN  --> [colbuf_input] M1a --cascodes--> GP    M1b --cascodes--> DX    |
  OUT --> [colbuf_input] M2a, M2b --cascodes--> VDD                      |
- [colbuf_cmpp] 2U into GP, 6 Iu sink, damping 0.5 pF from OUT into KA  |
- [colbuf_cmpn] 4U into DX, fold into GN, 2U sink, damping into DX      |
+ [colbuf_cmpp] 2U + 1 Iu into GP, damping 0.5 pF from OUT into KA     |
+ [colbuf_cmpn] 4U into DX, fold into GN, 2U + 7 Iu sink, damping DX    |
  TRIM[5:0] --> [colbuf_trimdac] (7 + code) Iu into GP and into DX       |
- [colbuf_output] MPD:MP on GP, MND:MN on GN, boost from IN ---> OUT ---+
+ [colbuf_output] MPD:MP on GP, MND:MN on GN, clamps and replicas,      |
+                 boost from IN ------------------------------> OUT ---+
 ```
 
 ## Pins
