@@ -1,4 +1,4 @@
-Hold with the dead zone narrowed
+Hold with the zone closed edge to edge
 
 * The includes of the corner and the cell come first, from bench/hold_narrow.py.
 * INCLUDES
@@ -6,11 +6,11 @@ Hold with the dead zone narrowed
 * Feed the supply
 vsup vdd 0 {vdd}
 
-* Hold at the middle of the level range, so that the rising and the falling
-* approach are steps of the same size.
-* Approach the hold level twice
-vsrc_lumped src_lumped 0 pwl(0 1.5 5u 1.5 5.02u {(vdd+1)/2} 31u {(vdd+1)/2} 31.02u {vdd-0.5} 36u {vdd-0.5} 36.02u {(vdd+1)/2} 61u {(vdd+1)/2})
-vsrc_line src_line 0 pwl(0 1.5 5u 1.5 5.02u {(vdd+1)/2} 31u {(vdd+1)/2} 31.02u {vdd-0.5} 36u {vdd-0.5} 36.02u {(vdd+1)/2} 61u {(vdd+1)/2})
+* Approach the hold level from below, then from above
+* bench/hold_narrow.py sets the three levels of each run here.
+* LEVELS
+vsrc_lumped src_lumped 0 pwl(0 {below} 5u {below} 5.02u {level} 31u {level} 31.02u {above} 36u {above} 36.02u {level} 61u {level})
+vsrc_line src_line 0 pwl(0 {below} 5u {below} 5.02u {level} 31u {level} 31.02u {above} 36u {above} 36.02u {level} 61u {level})
 
 * Drive the lumped load
 ibias_lumped vdd bias_lumped 1u

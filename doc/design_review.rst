@@ -329,9 +329,9 @@ covers it.
      - serious
      - ``hold_narrow`` closes the zone edge to edge with the pair quarters,
        where the loop is weakest.
-     - ``hold_narrow`` at tt: zone 7.33 mV closed to 0.23 mV, ripple
-       0.003 mV on 10 pF and 0.004 mV on the line, no pulse (schematic).
-       Held at mid range only, the other two levels are listed.
+     - ``hold_narrow`` at tt: zone 7.33 mV closed to 0.23 mV, at most
+       0.003 mV on 10 pF and 0.004 mV on the line over 1.5 V, mid range and
+       VDD - 0.5 V, no pulse (schematic).
    * - 30
      - The error moved with the level by 4.65 mV in one ff_hot part.
      - moderate

@@ -145,3 +145,36 @@ def test_trimdac_edge_lines():
         32: (-0.835126, -0.527013), 33: (0.04, 0.35)}
     with pytest.raises(spicerun.BenchError, match="no edges for codes 34"):
         trimdac.read_edges(output, [32, 33, 34])
+
+
+def hold_reading(ripple_lumped, ripple_line, pulses_lumped, pulses_line):
+    return {"ripple_lumped_mv": str(ripple_lumped), "ripple_line_mv": str(ripple_line),
+            "pulses_lumped": str(pulses_lumped), "pulses_line": str(pulses_line)}
+
+
+@pytest.mark.parametrize("order", [("low", "mid", "high"), ("high", "mid", "low")])
+def test_worst_hold_over_the_levels(order):
+    readings = dict(zip(order, [hold_reading(0.003, 0.9, 0, 2),
+                                hold_reading(0.012, 0.004, 1, 0),
+                                hold_reading(0.002, 0.2, 0, 0)]))
+    worst = hold_narrow.worst_hold(readings)
+    assert worst == {"ripple_lumped_mv": 0.012, "ripple_line_mv": 0.9,
+                     "pulses_lumped": 1, "pulses_line": 2}
+
+
+def test_worst_hold_refuses_nan():
+    readings = {"low": hold_reading(0.003, "nan", 0, 0), "mid": hold_reading(0.01, 0.1, 0, 0)}
+    with pytest.raises(spicerun.BenchError, match="ripple_line_mv"):
+        hold_narrow.worst_hold(readings)
+
+
+def test_worst_hold_refuses_garbled_text():
+    readings = {"low": hold_reading(0.003, "1.2.3", 0, 0)}
+    with pytest.raises(ValueError):
+        hold_narrow.worst_hold(readings)
+
+
+def test_level_parameters_name_each_level():
+    line = hold_narrow.level_params("vdd-0.5", "(vdd+1)/2", "vdd-0.3")
+    assert line == ".param level={vdd-0.5} below={(vdd+1)/2} above={vdd-0.3}"
+    assert [name for name, *_ in hold_narrow.HOLD_LEVELS] == ["low", "mid", "high"]
