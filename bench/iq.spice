@@ -1,5 +1,8 @@
 Quiescent current
 
+* The includes of the corner and the cell come first, from bench/iq.py.
+* INCLUDES
+
 * Feed the supply and the bias
 vsup vdd 0 {vdd}
 ibias vdd bias 1u
@@ -72,6 +75,9 @@ else
   end
   print iq_ua
 end
+
+* Read the bias units at the end of each level, from bench/iq.py
+* BIAS READINGS
 
 * Report the CPU time
 rusage time

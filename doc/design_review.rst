@@ -348,7 +348,9 @@ covers it.
      - NT's label said 0.1 uA where it carries 0.5 uA.
      - moderate
      - NT keeps 0.5 uA and its label in colbuf_bias says so.
-     - Reading. The VDS print of case 39 is listed.
+     - Reading. ``iq`` prints the VDS of a tail unit, an ND diode unit, a
+       GN sink unit and a bit-5 unit against their VDSAT at three levels:
+       at least 159 mV of margin at tt (extracted).
    * - 33
      - The behaviour model has no node for KA or DX.
      - serious
