@@ -69,7 +69,7 @@ T {MN 40/0.8, shorter than MP
 for the falling step} 60 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 80 0 0 {name=xnd
 W=0.42
-L=3
+L=4
 nf=1
 mult=1
 model=nfet_g5v0d10v5
@@ -83,7 +83,7 @@ N -20 80 -40 80 {}
 C {lab_pin.sym} -40 80 0 0 {name=l15 lab=GN}
 N 20 80 40 80 {}
 C {lab_pin.sym} 40 80 0 1 {name=l16 lab=VSS}
-T {MND 0.42/3, MN:MND about 360} 60 20 0 0 0.2 0.2 {}
+T {MND 0.42/4, MN:MND about 480} 60 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 -80 0 0 {name=xbn
 W=1
 L=4
@@ -135,9 +135,9 @@ N 580 -400 560 -400 {}
 C {lab_pin.sym} 560 -400 0 0 {name=l203 lab=pi}
 N 620 -400 640 -400 {}
 C {lab_pin.sym} 640 -400 0 1 {name=l204 lab=VDD}
-T {PMOS line at one DAC unit} 660 -460 0 0 0.2 0.2 {}
+T {PMOS line at four DAC units} 660 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 -240 0 0 {name=xpiu
-W=0.42
+W=0.5
 L=1
 nf=1
 mult=1
@@ -153,7 +153,7 @@ C {lab_pin.sym} 560 -240 0 0 {name=l207 lab=PC}
 N 620 -240 640 -240 {}
 C {lab_pin.sym} 640 -240 0 1 {name=l208 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 -80 0 0 {name=xpic
-W=0.42
+W=0.5
 L=1
 nf=1
 mult=1
@@ -185,7 +185,7 @@ C {lab_pin.sym} 560 80 0 0 {name=l215 lab=ND}
 N 620 80 640 80 {}
 C {lab_pin.sym} 640 80 0 1 {name=l216 lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 -400 0 0 {name=xr1p
-W=64
+W=128
 L=1
 nf=1
 mult=1
@@ -200,9 +200,9 @@ N 880 -400 860 -400 {}
 C {lab_pin.sym} 860 -400 0 0 {name=l219 lab=rp}
 N 920 -400 940 -400 {}
 C {lab_pin.sym} 940 -400 0 1 {name=l220 lab=VDD}
-T {replica of MP, 2 DAC units} 960 -460 0 0 0.2 0.2 {}
+T {replica of MP, 8 DAC units} 960 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 -240 0 0 {name=xr2p
-W=10
+W=80
 L=1
 nf=1
 mult=1
@@ -217,9 +217,9 @@ N 880 -240 860 -240 {}
 C {lab_pin.sym} 860 -240 0 0 {name=l223 lab=vcp}
 N 920 -240 940 -240 {}
 C {lab_pin.sym} 940 -240 0 1 {name=l224 lab=VDD}
-T {replica of one clamp, 1 DAC unit} 960 -300 0 0 0.2 0.2 {}
+T {four clamps' width, 4 DAC units} 960 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 -80 0 0 {name=xrpu
-W=0.42
+W=0.5
 L=1
 nf=1
 mult=1
@@ -235,7 +235,7 @@ C {lab_pin.sym} 860 -80 0 0 {name=l227 lab=PC}
 N 920 -80 940 -80 {}
 C {lab_pin.sym} 940 -80 0 1 {name=l228 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 80 0 0 {name=xrpc
-W=0.42
+W=0.5
 L=1
 nf=1
 mult=1
@@ -267,7 +267,7 @@ C {lab_pin.sym} 860 240 0 0 {name=l235 lab=ND}
 N 920 240 940 240 {}
 C {lab_pin.sym} 940 240 0 1 {name=l236 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 -400 0 0 {name=xvpu
-W=0.42
+W=0.5
 L=1
 nf=1
 mult=1
@@ -283,7 +283,7 @@ C {lab_pin.sym} 1160 -400 0 0 {name=l239 lab=PC}
 N 1220 -400 1240 -400 {}
 C {lab_pin.sym} 1240 -400 0 1 {name=l240 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 -240 0 0 {name=xvpc
-W=0.42
+W=0.5
 L=1
 nf=1
 mult=1
@@ -347,25 +347,8 @@ N 1180 240 1160 240 {}
 C {lab_pin.sym} 1160 240 0 0 {name=l255 lab=vcp}
 N 1220 240 1240 240 {}
 C {lab_pin.sym} 1240 240 0 1 {name=l256 lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 400 0 0 {name=xdcp
-W=20
-L=20
-nf=1
-mult=1
-model=pfet_g5v0d10v5
-spiceprefix=""
-}
-N 1220 370 1220 350 {}
-C {lab_pin.sym} 1220 350 0 1 {name=l257 lab=VDD}
-N 1220 430 1220 450 {}
-C {lab_pin.sym} 1220 450 0 1 {name=l258 lab=VDD}
-N 1180 400 1160 400 {}
-C {lab_pin.sym} 1160 400 0 0 {name=l259 lab=vcp}
-N 1220 400 1240 400 {}
-C {lab_pin.sym} 1240 400 0 1 {name=l260 lab=VDD}
-T {holds vcp while GP swings} 1260 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 -400 0 0 {name=xr1n
-W=16
+W=32
 L=0.8
 nf=1
 mult=1
@@ -380,9 +363,9 @@ N 1480 -400 1460 -400 {}
 C {lab_pin.sym} 1460 -400 0 0 {name=l263 lab=rn}
 N 1520 -400 1540 -400 {}
 C {lab_pin.sym} 1540 -400 0 1 {name=l264 lab=VSS}
-T {replica of MN, 2 DAC units} 1560 -460 0 0 0.2 0.2 {}
+T {replica of MN, 8 DAC units} 1560 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 -240 0 0 {name=xr2n
-W=10
+W=80
 L=1
 nf=1
 mult=1
@@ -397,7 +380,7 @@ N 1480 -240 1460 -240 {}
 C {lab_pin.sym} 1460 -240 0 0 {name=l267 lab=vcn}
 N 1520 -240 1540 -240 {}
 C {lab_pin.sym} 1540 -240 0 1 {name=l268 lab=VSS}
-T {replica of one clamp, 1 DAC unit} 1560 -300 0 0 0.2 0.2 {}
+T {four clamps' width, 4 DAC units} 1560 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 -80 0 0 {name=xpi0
 W=8
 L=20
@@ -463,20 +446,150 @@ N 1780 -240 1760 -240 {}
 C {lab_pin.sym} 1760 -240 0 0 {name=l283 lab=vcn}
 N 1820 -240 1840 -240 {}
 C {lab_pin.sym} 1840 -240 0 1 {name=l284 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 -80 0 0 {name=xdcn
-W=20
-L=20
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 -400 0 0 {name=xrpn1
+W=6
+L=12
 nf=1
 mult=1
 model=nfet_g5v0d10v5
 spiceprefix=""
 }
-N 1820 -110 1820 -130 {}
-C {lab_pin.sym} 1820 -130 0 1 {name=l285 lab=VSS}
-N 1820 -50 1820 -30 {}
-C {lab_pin.sym} 1820 -30 0 1 {name=l286 lab=VSS}
-N 1780 -80 1760 -80 {}
-C {lab_pin.sym} 1760 -80 0 0 {name=l287 lab=vcn}
-N 1820 -80 1840 -80 {}
-C {lab_pin.sym} 1840 -80 0 1 {name=l288 lab=VSS}
-T {holds vcn while GN swings} 1860 -140 0 0 0.2 0.2 {}
+N 2120 -430 2120 -450 {}
+C {lab_pin.sym} 2120 -450 0 1 {name=l301 lab=rps}
+N 2120 -370 2120 -350 {}
+C {lab_pin.sym} 2120 -350 0 1 {name=l302 lab=VSS}
+N 2080 -400 2060 -400 {}
+C {lab_pin.sym} 2060 -400 0 0 {name=l303 lab=ND}
+N 2120 -400 2140 -400 {}
+C {lab_pin.sym} 2140 -400 0 1 {name=l304 lab=VSS}
+T {the replica nodes carry four units
+so that they recover within
+a few tens of ns after a kick} 2160 -500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2400 -400 0 0 {name=xvpn1
+W=6
+L=12
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=""
+}
+N 2420 -430 2420 -450 {}
+C {lab_pin.sym} 2420 -450 0 1 {name=l305 lab=vps}
+N 2420 -370 2420 -350 {}
+C {lab_pin.sym} 2420 -350 0 1 {name=l306 lab=VSS}
+N 2380 -400 2360 -400 {}
+C {lab_pin.sym} 2360 -400 0 0 {name=l307 lab=ND}
+N 2420 -400 2440 -400 {}
+C {lab_pin.sym} 2440 -400 0 1 {name=l308 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2700 -400 0 0 {name=xpin1
+W=6
+L=12
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=""
+}
+N 2720 -430 2720 -450 {}
+C {lab_pin.sym} 2720 -450 0 1 {name=l309 lab=pis}
+N 2720 -370 2720 -350 {}
+C {lab_pin.sym} 2720 -350 0 1 {name=l310 lab=VSS}
+N 2680 -400 2660 -400 {}
+C {lab_pin.sym} 2660 -400 0 0 {name=l311 lab=ND}
+N 2720 -400 2740 -400 {}
+C {lab_pin.sym} 2740 -400 0 1 {name=l312 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 -240 0 0 {name=xrpn2
+W=6
+L=12
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=""
+}
+N 2120 -270 2120 -290 {}
+C {lab_pin.sym} 2120 -290 0 1 {name=l313 lab=rps}
+N 2120 -210 2120 -190 {}
+C {lab_pin.sym} 2120 -190 0 1 {name=l314 lab=VSS}
+N 2080 -240 2060 -240 {}
+C {lab_pin.sym} 2060 -240 0 0 {name=l315 lab=ND}
+N 2120 -240 2140 -240 {}
+C {lab_pin.sym} 2140 -240 0 1 {name=l316 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2400 -240 0 0 {name=xvpn2
+W=6
+L=12
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=""
+}
+N 2420 -270 2420 -290 {}
+C {lab_pin.sym} 2420 -290 0 1 {name=l317 lab=vps}
+N 2420 -210 2420 -190 {}
+C {lab_pin.sym} 2420 -190 0 1 {name=l318 lab=VSS}
+N 2380 -240 2360 -240 {}
+C {lab_pin.sym} 2360 -240 0 0 {name=l319 lab=ND}
+N 2420 -240 2440 -240 {}
+C {lab_pin.sym} 2440 -240 0 1 {name=l320 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2700 -240 0 0 {name=xpin2
+W=6
+L=12
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=""
+}
+N 2720 -270 2720 -290 {}
+C {lab_pin.sym} 2720 -290 0 1 {name=l321 lab=pis}
+N 2720 -210 2720 -190 {}
+C {lab_pin.sym} 2720 -190 0 1 {name=l322 lab=VSS}
+N 2680 -240 2660 -240 {}
+C {lab_pin.sym} 2660 -240 0 0 {name=l323 lab=ND}
+N 2720 -240 2740 -240 {}
+C {lab_pin.sym} 2740 -240 0 1 {name=l324 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 -80 0 0 {name=xrpn3
+W=6
+L=12
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=""
+}
+N 2120 -110 2120 -130 {}
+C {lab_pin.sym} 2120 -130 0 1 {name=l325 lab=rps}
+N 2120 -50 2120 -30 {}
+C {lab_pin.sym} 2120 -30 0 1 {name=l326 lab=VSS}
+N 2080 -80 2060 -80 {}
+C {lab_pin.sym} 2060 -80 0 0 {name=l327 lab=ND}
+N 2120 -80 2140 -80 {}
+C {lab_pin.sym} 2140 -80 0 1 {name=l328 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2400 -80 0 0 {name=xvpn3
+W=6
+L=12
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=""
+}
+N 2420 -110 2420 -130 {}
+C {lab_pin.sym} 2420 -130 0 1 {name=l329 lab=vps}
+N 2420 -50 2420 -30 {}
+C {lab_pin.sym} 2420 -30 0 1 {name=l330 lab=VSS}
+N 2380 -80 2360 -80 {}
+C {lab_pin.sym} 2360 -80 0 0 {name=l331 lab=ND}
+N 2420 -80 2440 -80 {}
+C {lab_pin.sym} 2440 -80 0 1 {name=l332 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2700 -80 0 0 {name=xpin3
+W=6
+L=12
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=""
+}
+N 2720 -110 2720 -130 {}
+C {lab_pin.sym} 2720 -130 0 1 {name=l333 lab=pis}
+N 2720 -50 2720 -30 {}
+C {lab_pin.sym} 2720 -30 0 1 {name=l334 lab=VSS}
+N 2680 -80 2660 -80 {}
+C {lab_pin.sym} 2660 -80 0 0 {name=l335 lab=ND}
+N 2720 -80 2740 -80 {}
+C {lab_pin.sym} 2740 -80 0 1 {name=l336 lab=VSS}
