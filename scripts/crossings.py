@@ -2,6 +2,7 @@
 # Crossing runs
 
 import argparse
+import collections
 import concurrent.futures
 import csv
 import math
@@ -20,6 +21,10 @@ CONFIG = "crossings/colbuf_crossings.toml"
 OUT = pathlib.Path("build/crossings")
 MAX_JOBS = 4
 
+# Cores that one run of a bench takes, where it is more than one
+# The trimdac bench runs its four runs of codes at once, each on a core.
+BENCH_CORES = {"trimdac": 4}
+
 # Stop a run after 45 minutes, past the 30 minutes that signoff allows a deck
 TIMEOUT_SECONDS = 45 * 60
 STOP_SECONDS = 10
@@ -34,6 +39,39 @@ print_lock = threading.Lock()
 run_lock = threading.Lock()
 stopping = threading.Event()
 running = set()
+
+
+class Cores:
+    """The cores that the runs share, taken and given back by each run."""
+
+    def __init__(self, total):
+        self.total = total
+        self.free = total
+        self.waiting = collections.deque()
+        self.condition = threading.Condition()
+
+    def take(self, count):
+        """Wait for count cores, and return how many were taken (none once stopping)."""
+        # Serve the runs in turn, so that a run of four cores is not kept
+        # waiting by the runs of one core that start after it. A run wider
+        # than the budget takes all of it and runs alone.
+        count = min(count, self.total)
+        turn = object()
+        with self.condition:
+            self.waiting.append(turn)
+            while (self.waiting[0] is not turn or self.free < count) and not stopping.is_set():
+                self.condition.wait(timeout=1)
+            self.waiting.remove(turn)
+            self.condition.notify_all()
+            if stopping.is_set():
+                return 0
+            self.free -= count
+            return count
+
+    def give(self, count):
+        with self.condition:
+            self.free += count
+            self.condition.notify_all()
 
 
 def log(text):
@@ -107,7 +145,15 @@ def parse_output(bench, corner, output):
     return figures, reasons
 
 
-def simulate(config, bench, corner, timeout):
+def simulate(config, bench, corner, timeout, cores):
+    taken = cores.take(BENCH_CORES.get(bench, 1))
+    try:
+        return run_one(config, bench, corner, timeout)
+    finally:
+        cores.give(taken)
+
+
+def run_one(config, bench, corner, timeout):
     # Give each run its own folder, because signoff sim empties its folder
     # first and runs of one bench at other corners would share the default.
     folder = f"build/signoff/{pathlib.Path(config).stem}.sim.{bench}.{corner}"
@@ -255,7 +301,8 @@ def rst_report(results, corners, benches):
 def main():
     parser = argparse.ArgumentParser(description="Run each bench at each crossing corner.")
     parser.add_argument("--config", default=CONFIG)
-    parser.add_argument("--jobs", type=int, default=min(MAX_JOBS, os.cpu_count() or 1))
+    parser.add_argument("--jobs", type=int, default=min(MAX_JOBS, os.cpu_count() or 1),
+                        help=f"cores that the runs share, at most {MAX_JOBS}")
     parser.add_argument("--timeout", type=int, default=TIMEOUT_SECONDS,
                         help="seconds allowed for one run")
     arguments = parser.parse_args()
@@ -281,13 +328,14 @@ def main():
     signal.signal(signal.SIGTERM, signal.default_int_handler)
 
     # Run the benches
-    log(f"{len(runs)} runs of {arguments.config}, {jobs} at once")
+    log(f"{len(runs)} runs of {arguments.config} on {jobs} cores")
     started = time.monotonic()
     results = []
     interrupted = False
+    cores = Cores(jobs)
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as executor:
         futures = {executor.submit(simulate, arguments.config, bench, corner,
-                                   arguments.timeout): (bench, corner)
+                                   arguments.timeout, cores): (bench, corner)
                    for bench, corner in runs}
         pending = set(futures)
         while pending:
