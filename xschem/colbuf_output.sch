@@ -185,7 +185,7 @@ C {lab_pin.sym} 560 80 0 0 {name=l215 lab=ND}
 N 620 80 640 80 {}
 C {lab_pin.sym} 640 80 0 1 {name=l216 lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 -400 0 0 {name=xr1p
-W=200
+W=128
 L=1
 nf=1
 mult=1
@@ -200,7 +200,7 @@ N 880 -400 860 -400 {}
 C {lab_pin.sym} 860 -400 0 0 {name=l219 lab=rp}
 N 920 -400 940 -400 {}
 C {lab_pin.sym} 940 -400 0 1 {name=l220 lab=VDD}
-T {replica at MP's length, 8 DAC units} 960 -460 0 0 0.2 0.2 {}
+T {replica of MP, 8 DAC units} 960 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 -240 0 0 {name=xr2p
 W=80
 L=1
@@ -348,7 +348,7 @@ C {lab_pin.sym} 1160 240 0 0 {name=l255 lab=vcp}
 N 1220 240 1240 240 {}
 C {lab_pin.sym} 1240 240 0 1 {name=l256 lab=VDD}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 -400 0 0 {name=xr1n
-W=50
+W=32
 L=0.8
 nf=1
 mult=1
@@ -363,7 +363,7 @@ N 1480 -400 1460 -400 {}
 C {lab_pin.sym} 1460 -400 0 0 {name=l263 lab=rn}
 N 1520 -400 1540 -400 {}
 C {lab_pin.sym} 1540 -400 0 1 {name=l264 lab=VSS}
-T {replica at MN's length, 8 DAC units} 1560 -460 0 0 0.2 0.2 {}
+T {replica of MN, 8 DAC units} 1560 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 -240 0 0 {name=xr2n
 W=80
 L=1
