@@ -113,10 +113,11 @@ Damping and slewing
 
 The loop is the comparator transconductance gm1 / 2 into the output
 integrator. A 0.5 pF MIM capacitor goes from OUT into KA, the node between
-the two cascodes of M1a, and another into DX. Both nodes carry their full
+the two cascodes of M1a, and a 0.4 pF one into DX. The smaller one on the
+sink side lets MN turn off sooner at the end of a falling step. Both nodes carry their full
 quarter current at all times and do not swing. With the mirror ratios
-N_p = 571 (MP 160/1 against MPD 0.42/1.5) and N_n = 357 (MN 40/0.8 against
-MND 0.42/3), the loop and the slew rate are
+N_p = 571 (MP 160/1 against MPD 0.42/1.5) and N_n = 476 (MN 40/0.8 against
+MND 0.42/4), the loop and the slew rate are
 
 .. code-block:: text
 
@@ -137,22 +138,23 @@ Rest state
 ----------
 
 Inside the zone GP receives more current than M1a takes, and GN less than
-the sink takes. A clamp takes the surplus at each node: two PMOS devices
-from GP to VSS with their gates on ``vcp``, and two NMOS devices from VDD to
-GN with their gates on ``vcn``. Each clamp forms a translinear loop with its
-output device, because the gate-source voltages of MP and of the clamp add
-up to VDD - vcp. A replica sets vcp: R1p, a quarter of MP's width at MP's
-length (64/1), carries 2 Iu from VDD, and R2p, one clamp's size (10/1), is
-stacked under it with 1 Iu. In weak inversion the loop gives
+the sink takes. A clamp takes the surplus at each node: two PMOS devices of
+10/1 from GP to VSS with their gates on ``vcp``, and two NMOS devices of 10/1
+from VDD to GN with their gates on ``vcn``. Each clamp forms a translinear
+loop with its output device, because the gate-source voltages of MP and of
+the clamp add up to VDD - vcp. A replica sets vcp: R1p, at MP's length
+(128/1), carries 8 Iu from VDD, and R2p (80/1) is stacked under it with
+4 Iu. In weak inversion the loop gives
 
 .. code-block:: text
 
-   I_MP x I_clamp = (W_MP / W_R1p) (W_clamp / W_R2p) x 2 Iu x 1 Iu = K_p
+   I_MP x I_clamp = (W_MP / W_R1p) (W_clamps / W_R2p) x 8 Iu x 4 Iu = K_p
    I_clamp        = e_p + I_MPD,  e_p the surplus at GP
    I_MP           = K_p / e_p  inside the zone
 
-and the mirror image holds at GN with R1n (16/0.8, a quarter of MN) and
-R2n. K is a product of DAC unit currents and device ratios, so it tracks
+and the mirror image holds at GN with R1n (32/0.8, at MN's length) and R2n
+(80/1), fed from a PMOS line that carries four DAC units. K is 10 Iu2 on
+each side, a product of DAC unit currents and device ratios, so it tracks
 the corners with Iu. The output rests where MP and MN carry the same
 current, e_p + e_n = w, so
 
@@ -160,16 +162,23 @@ current, e_p + e_n = w, so
 
    I_x = (K_p + K_n) / w,   e_p / e_n = K_p / K_n
 
-With w = 8 Iu and K near 24 Iu2 a side, I_x is near 0.1 uA. A node's
-conductance is (I_clamp + I_MPD) / nUt, about 1.2 uS at the rest point
-(e near 4 Iu) and 2 sqrt(K / N) / nUt, about 0.14 uS, at the edge. After
-an approach the output creeps from the edge to the rest point with a time
-constant near C w_v / (4 I_x), about 2 us on the line at tt, and ten times
-faster on 10 pF.
+A node's conductance is (I_clamp + I_MPD) / nUt, about 1.2 uS at the rest
+point (e near 4 Iu) and 2 sqrt(K / N) / nUt, about 0.15 uS, at the edge.
+After an approach the output creeps from the edge to the rest point with a
+time constant near C w_v / (4 I_x), about 1.6 us on the line at tt and ten
+times faster on 10 pF.
+
+The replicas carry four units rather than one because the clamps' gate
+capacitance couples every swing of GP and GN into vcp and vcn. With one
+unit, vcn took about 1.5 us to recover from each kick, the N clamp was weak
+in the meantime, GN fell far below its rest, and MN came back late after
+every overshoot. Decoupling devices on vcn and vcp instead held those nodes
+but took about 100 us to charge after the supply ramp.
 
 The figures below come from a probe deck that forces OUT and ramps IN slowly
 (schematic, nominal part, with zero-volt probes in series with MP, MN and
-the clamps). The rest point is where MP and MN carry the same current.
+the clamps). The rest point is where MP and MN carry the same current, and
+the zone edges are where either carries 1 uA.
 
 .. list-table::
    :header-rows: 1
@@ -177,19 +186,23 @@ the clamps). The rest point is where MP and MN carry the same current.
    * - Corner
      - Rest current, 1.5 V / mid / VDD - 0.5 V
      - Rest point, 1.5 V / VDD - 0.5 V
-     - Idle current
+     - Zone at mid range
+     - Idle current in the zone
    * - tt
-     - 84 / 90 / 95 nA
-     - +0.04 / +1.26 mV
-     - 12.6 to 13.1 uA
+     - 104 / 108 / 113 nA
+     - -0.62 / +0.89 mV
+     - -3.31 to +3.81 mV
+     - 12.8 to 13.5 uA
    * - ss_cold (4.5 V, -40 C)
-     - 77 / 85 / 80 nA
-     - -0.04 / +0.95 mV
-     - 12.6 to 13.0 uA
+     - 93 / 96 / 97 nA
+     - -0.64 / +0.49 mV
+     - -2.70 to +3.21 mV
+     - 12.8 to 13.4 uA
    * - ff_hot (5.5 V, 105 C)
-     - 100 / 110 / 125 nA
-     - +0.24 / +1.92 mV
-     - 12.7 to 13.3 uA
+     - 123 / 128 / 143 nA
+     - -0.48 / +1.52 mV
+     - -4.00 to +4.28 mV
+     - 12.9 to 13.6 uA
 
 MP is 160/1 and MN 40/0.8 because the rest point moves with K_p / K_n, and
 the drain voltage of a short output device changes K. In weak inversion a
@@ -203,9 +216,18 @@ current moves as 1/w. ``hold_narrow`` closes the zone of the nominal part
 edge to edge with the pair quarters, which is about 4 sigma and the point
 where the loop is weakest. The wide side is weak in another way: at
 w = 14 Iu the rest current halves and the creep on the line outlasts the
-hold window (review case 43). Decoupling devices of 20/20 hold vcp and vcn
-while GP and GN swing, which shortened the falling settling at ff_hot from
-2.98 to 2.81 us before MN was shortened (``step``, schematic).
+hold window (review case 43).
+
+The rest current, the zone and the settling pull against each other. A
+lower K or a wider zone slows the creep after an approach, and a narrower
+zone spreads the rest current more over the samples. With the replicas at
+200/1 and 50/0.8 the nominal rest current was 61 to 97 nA at every corner
+and level, but the extracted rising step at ff_hot ended 5.5 mV below the
+input after its overshoot and crept into the band at 3.06 us. A zone of
+6 Iu with K of 10 Iu2 settled in 2.53 us there (``step``, extracted). Its
+nominal rest current would be near 0.15 uA, and scaling the spread of the
+20 trimmed samples puts its worst sample near 0.4 uA, an estimate that was
+not run. The cell keeps a zone of 8 Iu and K of 10 Iu2.
 
 Budgets
 -------
@@ -226,11 +248,11 @@ Budgets
    * - bias lines PW, NT, PC, PU (two units), the DAC diode and the two followers
      - 4.0 uA
    * - zone units, replica branches and clamp currents
-     - 0.2 uA
+     - 0.4 uA
    * - rest current in MP and MN, nominal
      - about 0.1 uA
    * - total (specification 16 uA, stretch 10 uA), ``iq`` schematic
-     - 13.1 uA
+     - 13.4 uA
 
 The matching figures are given by the ``trim`` run with its 20 samples a
 corner. Every random term is a current-ratio error of a unit array or the

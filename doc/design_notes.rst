@@ -1192,3 +1192,32 @@ from point to point, because each operating point fell back to a transient
 start with the DAC line's start-up injector in an arbitrary state. The
 probe deck now ramps IN across each level in 240 us with OUT forced, which
 is slow against every node of the cell, and reads the currents on the way.
+
+Clamp gate lines late after the supply ramp
+-------------------------------------------
+
+With 20/20 decoupling devices on vcp and vcn and one DAC unit in each
+replica, the ``function`` bench missed 4 of 12 levels at every corner
+(extracted, first sign-off run of the translinear rest). The step and hold
+benches start from an operating point and passed. After the 20 us supply
+ramp vcn was still at 0.09 V, because one unit charges 1.2 pF at about
+10 mV/us, so the N clamp was off and GN fell to 0.1 V after every MP pulse.
+Without the decoupling devices vcn settled, but each swing of GN pulled it
+down through the clamps' gate capacitance and it took about 1.5 us to
+recover, which still left one miss at tt and ff_hot (schematic). The
+replicas now carry four units, with R1p, R2p, R1n and R2n scaled to keep K,
+and ``function`` has no miss at any corner (schematic).
+
+Rising step at ff_hot on the extraction
+---------------------------------------
+
+Widening R1p and R1n to 200/1 and 50/0.8 brought the nominal rest current
+under 0.1 uA, but the extracted rising step at ff_hot then settled in
+3.06 us. After its overshoot the output ended 5.5 mV below the input, just
+outside the zone edge of 4.8 mV at that level, and the lower rest current
+made the creep into the 5 mV band slow. GP also needs about 1 us to come
+down from its off level, because MP's 160 um2 gate is driven by the few
+tens of nA that the pair gives just past the edge. The replicas went back to
+128/1 and 32/0.8 (2.68 us, ``step``, extracted). A smaller damping
+capacitor into DX (0.4 pF instead of 0.5 pF) and MND at 0.42/4 had taken the
+falling step at ff_hot from 2.66 to 2.35 us on the schematic.

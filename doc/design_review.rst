@@ -337,8 +337,9 @@ covers it.
      - moderate
      - Output devices of L = 1 um (MP) and 0.8 um (MN), rest current near
        0.1 uA.
-     - The rest point moves 1.2 mV at tt and 1.7 mV at ff_hot over the
-       level range (probe deck, schematic). Listed against the 0.5 mV aim.
+     - The rest point moves 1.5 mV at tt, 1.1 mV at ss_cold and 2.0 mV at
+       ff_hot over the level range (probe deck, schematic). Listed against
+       the 0.5 mV aim.
    * - 31
      - Settling at the 5.5 V crossings was run on the schematic only.
      - serious
@@ -411,7 +412,10 @@ decks of the prototype and by hand. The cell was built before this review.
        No K meets both 4-sigma sides with a passive clamp.
      - serious
      - Not fixed. The active clamp of the revision raises the rest
-       conductance without raising I_x.
+       conductance without raising I_x. The first sign-off run of the cell
+       also missed 4 of 12 levels of ``function`` at every corner, because
+       the clamp gate lines were slow. Replicas at four units fixed that
+       (``function``, schematic, no miss).
      - Listed. ``trim`` reads the approaches in every sample.
    * - 44
      - At 4 sigma narrow the rest current is 1.2 to 1.5 uA, and once the
@@ -430,8 +434,9 @@ decks of the prototype and by hand. The cell was built before this review.
      - Falling settling at ff_hot was 2.90 us on the schematic, which the
        extraction may push past 3 us.
      - serious
-     - MN at L = 0.8 um, decoupled clamp gates: 2.69 us (schematic).
-     - ``step`` at ff_hot, extracted.
+     - MN at L = 0.8 um, MND at 0.42/4, 0.4 pF damping into DX, replicas
+       at four units.
+     - ``step`` at ff_hot: 2.68 us (``colbuf_core``, extracted).
 
 Checked and found sound by the reader: headroom of every new stack at
 ss_cold and 4.5 V (gns 0.23 V, gnu 0.46 V, vcp 2.12 V), MPD's share of the

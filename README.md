@@ -147,7 +147,7 @@ of the fault time.
 | `spice/colbuf.spice` | top level |
 | `layout/` | Magic script of the whole buffer and the picture script |
 | `crossings/` | configuration of the crossing runs |
-| `bench/` | ngspice benches `iq`, `step`, `hold` and `function`, and the commands `trim`, `trimdac` and `hold_narrow` with their decks |
+| `bench/` | ngspice benches `step`, `hold` and `function`, and the commands `iq`, `trim`, `trimdac`, `hold_narrow` and `model` with their decks |
 | `tester/` | production trim tester |
 | `tests/` | pytest cases, with their inputs in `tests/cases/` |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
