@@ -45,43 +45,46 @@ The subcircuit is `colbuf VDD VSS IBIAS IN OUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRI
 ## Results
 
 Figures from `signoff run signoff/colbuf.toml` on the C-only extraction of
-the drawn cell, with the bench and corner of each run. Mismatch figures come
-from 20 fixed-seed samples per corner. `signoff/colbuf_core.toml` judges the
-drawn cell on its own with DRC, LVS and the `step` bench.
+the drawn cell, run by `.ci/run` on a clean clone at commit 68b7c7f, with
+the bench and corner of each run. Mismatch figures come from 20 fixed-seed
+samples per corner. `signoff/colbuf_core.toml` judges the drawn cell on its
+own with DRC, LVS and the `step` bench.
 
 | Row | Limit | tt | ss_cold (4.5 V, -40 C) | ff_hot (5.5 V, 105 C) | Bench, view |
 |---|---|---|---|---|---|
-| Quiescent current | at most 16 uA (stretch 10) | 15.03 uA | | | `iq`, extracted |
-| Quiescent current, every trimmed sample | at most 16 uA | 14.1 to 18.5 uA, 4 of 20 over | | | `trim`, extracted |
-| Settling, rising, far end, 5 mV | at most 3 us | 2.37 us | 2.50 us | 2.66 us | `step`, extracted |
-| Settling, falling | at most 3 us | 2.72 us | 2.54 us | 2.76 us | `step`, extracted |
-| Static error after trim, worst of 20 | at most 4 mV | 1.75 mV | 1.28 mV | 3.01 mV | `trim`, extracted |
-| Untrimmed offset sigma | stretch, at most 3 mV | 1.59 mV | 1.62 mV | 1.57 mV | `trim`, extracted |
-| Hold ripple, 10 pF | at most 2 mV | 0.017 mV | 0.011 mV | 0.048 mV | `hold`, extracted |
-| Hold ripple, column line | at most 2 mV | 0.042 mV | 0.023 mV | 0.022 mV | `hold`, extracted |
+| Quiescent current | at most 16 uA (stretch 10) | 13.35 uA | | | `iq`, extracted |
+| Quiescent current, every trimmed sample | at most 16 uA | 13.12 to 13.57 uA | | | `trim`, extracted |
+| Rest current of MP and MN, every trimmed sample (project row) | at most 0.3 uA | 0.087 to 0.178 uA | 0.074 to 0.172 uA | 0.117 to 0.228 uA | `trim`, extracted |
+| Settling, rising, far end, 5 mV | at most 3 us | 1.47 us | 1.34 us | 2.68 us | `step`, extracted |
+| Settling, falling | at most 3 us | 2.19 us | 1.52 us | 2.67 us | `step`, extracted |
+| Static error after trim, worst of 20 | at most 4 mV | 1.40 mV | 1.38 mV | 1.85 mV | `trim`, extracted |
+| Untrimmed offset sigma | stretch, at most 3 mV | 1.09 mV | 1.09 mV | 1.09 mV | `trim`, extracted |
+| Hold ripple, 10 pF | at most 2 mV | 0.020 mV | 0.015 mV | 0.279 mV | `hold`, extracted |
+| Hold ripple, column line | at most 2 mV | 0.49 mV | 0.37 mV | 0.21 mV | `hold`, extracted |
 | Current pulses above 100 nA, 10 pF and line | none | 0 | 0 | 0 | `hold`, extracted |
-| Hold ripple with the zone closed edge to edge, 10 pF | at most 2 mV | 0.0021 mV | 0.0018 mV | 0.0027 mV | `hold_narrow`, extracted |
-| Hold ripple with the zone closed edge to edge, line | at most 2 mV | 0.019 mV | 0.0053 mV | 0.011 mV | `hold_narrow`, extracted |
+| Hold ripple with the zone closed edge to edge, 10 pF, worst of 1.5 V, mid and VDD-0.5 V | at most 2 mV | 0.015 mV | 0.012 mV | 0.036 mV | `hold_narrow`, extracted |
+| Hold ripple with the zone closed edge to edge, line | at most 2 mV | 0.018 mV | 0.013 mV | 0.048 mV | `hold_narrow`, extracted |
 | Current pulses, zone closed edge to edge | none | 0 | 0 | 0 | `hold_narrow`, extracted |
-| Trim step, smallest | at least 0.5 mV | 0.857 mV | 0.672 mV | 1.073 mV | `trimdac`, extracted |
-| Trim step, largest | at most 1.5 mV | 0.962 mV | 0.756 mV | 1.199 mV | `trimdac`, extracted |
-| Trim half-range, smaller | stretch, at least 12 mV | 27.9 mV | 22.0 mV | 34.6 mV | `trimdac`, extracted |
-| Zone centre at mid code | (design aim 0.3 mV) | -0.11 mV | +0.13 mV | -0.49 mV | `trimdac`, extracted |
+| Trim step, smallest | at least 0.5 mV | 0.858 mV | 0.673 mV | 1.075 mV | `trimdac`, extracted |
+| Trim step, largest | at most 1.5 mV | 0.964 mV | 0.758 mV | 1.199 mV | `trimdac`, extracted |
+| Trim half-range, smaller | stretch, at least 12 mV | 27.9 mV | 22.0 mV | 34.7 mV | `trimdac`, extracted |
+| Zone centre at mid code | (design aim 0.3 mV) | +0.075 mV | +0.105 mV | -0.050 mV | `trimdac`, extracted |
 | Gray-level misses after a supply ramp | none | 0 | 0 | 0 | `function`, extracted |
-| Settling, worse of both, drawn cell | at most 3 us | 2.72 us | 2.54 us | 2.76 us | `step`, extracted (`colbuf_core`) |
-| Model settling against transistors, worse of rise and fall | at most 10 % | 16.0 % (model 1.99/2.41 us, transistors 2.37/2.72 us) | 45.3 % | 24.1 % | `model`, extracted |
+| Settling, worse of both, drawn cell | at most 3 us | 2.19 us | 1.52 us | 2.68 us | `step`, extracted (`colbuf_core`) |
+| Model settling against transistors, worse of rise and fall | at most 10 % | 213 % | 24 % | 69 % | `model`, extracted |
 
 The drawn cell has zero DRC errors (KLayout deck and Magic) and an LVS match
 (`signoff run signoff/colbuf_core.toml`), and the planted fault that wires
 one pair finger to the other side is caught by LVS. Two planted circuit
 faults are caught on the extraction by `signoff run signoff/colbuf.toml`.
-With the comparator sinks swapped, `iq` fails (675 uA at tt), and with DAC
-bit 5 built at the weight of bit 4, `trim_step_min` fails (-13.2 mV at tt);
-on that fault the `model` bench fits a trim step of 0.669 mV and a bit 5 of
-14.8 mV at tt, against 0.890 mV and 28.9 mV without it (extracted). Rows that are not met
-yet are listed, with their reasons, in `signoff/pending`, which CI prints at
-the end of every run. The runs at the crossings of the corners are recorded
-in `doc/crossings.rst`.
+With the replicas drawn at the size of the mirror diodes, `iq` fails
+(32.05 uA against 13.33 uA at tt, schematic), and with DAC bit 5 built at
+the weight of bit 4, `trim_step_min` fails. The behaviour model was written
+for the earlier cell, whose comparator nodes overlapped, and has not been
+refitted to the rest law of this one, so its settling figures above are far
+off. Rows that are not met yet are listed, with their reasons, in
+`signoff/pending`, which CI prints at the end of every run. The runs at the
+crossings of the corners are recorded in `doc/crossings.rst`.
 
 ## Using the IP
 
@@ -130,14 +133,13 @@ specification. Only a run whose last line is `SIGNOFF PASS` is signed off;
 | `make check` | both, as CI does |
 | `.ci/run` | installs what CI needs, runs `make check` with an empty HOME and prints `signoff/pending` |
 
-CI wall time on 8 cores was 47 minutes 5 seconds for the whole of `.ci/run`
-on a clean clone at commit f02da69, 34.8 minutes of it in the rows of
-`signoff run signoff/colbuf.toml` on the extraction and 11.2 minutes in its
+CI wall time on 8 cores was 40 minutes 58 seconds for the whole of
+`.ci/run` on a clean clone at commit 68b7c7f, 33.4 minutes of it in the rows
+of `signoff run signoff/colbuf.toml` on the extraction and 6.6 minutes in its
 two planted circuit faults. That is over the 30 minutes that the project
-aims at. By the times of the run folders, the `trim` bench took about 11
-minutes, the `model` bench and `hold_narrow` about 7 minutes each, and the
-`dac_bit5` fault's `trimdac` runs, which widen their search to 40 mV, most
-of the fault time.
+aims at. By the times of the run folders, the `trim` bench took about 13
+minutes and `hold_narrow`, which measures the zone before its three hold
+levels, about 9 minutes.
 
 ## Files
 
@@ -179,7 +181,7 @@ every part. Each part keeps its corner's bit weights scaled by its step over
 the samples' mean step, because the tester measured every sample at 27 C and
 5 V. The summaries are in `doc/records/` and the plots in `doc/plots/`.
 
-The figures below come from the run at commit a8ebeb3. `make linearity`
+The figures below come from the run at commit a8ebeb3, on the earlier cell whose comparator nodes overlapped; they have not been recorded again for the rest law of this cell. `make linearity`
 fitted the cards and `make yield` reused them on the trim samples of the
 sign-off run at commit 715ce02 (extracted).
 
