@@ -322,8 +322,10 @@ covers it.
        currents, and the idle current read 14.1 to 18.5 uA over 20 parts.
      - serious
      - Zone of 8 Iu with a translinear rest, K a product of DAC units.
-     - ``iq`` 13.1 uA (schematic, tt). ``trim`` prints ``rest_ua`` per
-       sample, held by the project row ``rest_current``.
+     - ``iq`` 13.35 uA, ``iq_samples`` 13.12 to 13.57 uA (extracted, tt).
+       ``trim`` prints ``rest_ua`` per sample, 0.074 to 0.228 uA over the
+       three corners (extracted), held by the project row
+       ``rest_current``.
    * - 29
      - The narrowed hold ran on the side that adds overlap.
      - serious
@@ -377,7 +379,7 @@ covers it.
    * - 37
      - The drawn cell is about ten times the area its gate area needs.
      - moderate
-     - Not changed. The cell grew to 172,060 um2 with the larger output
+     - Not changed. The cell grew to 178,640 um2 with the larger output
        devices and the replicas.
      - ``colbuf.area_um2`` of ``colbuf_core``.
    * - 38 to 42
