@@ -8,11 +8,12 @@ the crossings of these, such as slow transistors at the high supply or fast
 transistors with slow resistors and capacitors. Before you count the corners
 as closed, run the short benches of the buffer once at each crossing.
 
-These runs are made by hand and stay out of CI. Their configuration is
+These runs stay out of CI, and you start them yourself. Their configuration is
 ``crossings/colbuf_crossings.toml`` and not a file in ``signoff/``, because CI
-runs every configuration there. It uses the same cell, netlist, spice options
-and bench decks as the sign-off configuration, but has corners of its own and
-no limit rows.
+runs every configuration there. Like the sign-off configuration, it names the
+drawn cell ``build/layout/colbuf.gds`` as the cell's layout, so each run
+simulates the C-only extraction of the drawn cell. It uses the same spice
+options and bench decks, but has corners of its own and no limit rows.
 
 Corners
 -------
@@ -60,13 +61,15 @@ Benches
    * - Bench
      - Figures
    * - ``iq``
-     - supply plus bias current, worst of three input levels
+     - supply plus bias current, worst of three input levels, and the smallest
+       VDS minus VDSAT of the bias units
    * - ``step``
      - settling time of the rising and the falling large step at the far end
    * - ``hold``
      - hold ripple and output current pulses on 10 pF and on the column line
    * - ``trimdac``
-     - smallest and largest trim step, smaller half-range and dead-zone width
+     - smallest and largest trim step, smaller half-range, dead-zone width and
+       zone centre at mid code
 
 Running the crossings
 ---------------------
@@ -76,11 +79,18 @@ Run them from the project's root::
    make crossings
 
 The target rebuilds the flat netlist, as ``make signoff`` does, and then runs
-each bench at each corner, 16 runs in all. Four run at once, each one a
-``signoff sim`` of its own on one core. Each run keeps its deck and log in
-``build/signoff/colbuf_crossings.sim.BENCH.CORNER``. A full run takes two and a
-half to four and a half minutes on eight cores, most of it in the
-``trimdac`` bench.
+each bench at each corner, 16 runs in all. It does not draw the cell again,
+so run ``make layout`` first when the circuit has changed, and check the
+match with ``signoff extract signoff/colbuf.toml``. Each run is a
+``signoff sim`` of its own, which extracts the drawn cell with Magic and
+simulates the extraction. Each run keeps its extraction, deck and log in
+``build/signoff/colbuf_crossings.sim.BENCH.CORNER``.
+
+The runs share four cores. A run of ``iq``, ``step`` or ``hold`` takes one,
+and a run of ``trimdac`` takes all four, because the bench runs four runs of
+codes at once. The ``trimdac`` runs therefore go one at a time. The full run
+below took 14 minutes 16 seconds, of which the four ``trimdac`` runs took
+about 12 minutes.
 
 The command prints each run as it starts and ends, then a table of all the
 figures. It writes these files.
@@ -113,11 +123,13 @@ To repeat one bench at one corner while you work on the circuit, call
 Results
 -------
 
-These figures come from ``make crossings`` on the schematic netlist of the
-split-pair comparator with its three-unit overlap, finger shunts, narrow
-upper pair cascodes and slew boost, one run of each bench at each crossing.
-The ``hold`` bench integrates with gear and counts current pulses above
-100 nA.
+These figures come from one run of ``python3 scripts/crossings.py``, the
+command that ``make crossings`` runs after it has rebuilt the flat netlist.
+Each is the figure that the named bench printed at the named crossing on the
+C-only extraction of the drawn cell (extracted). Apart from its comment line,
+this extraction is the same as the one that the latest sign-off run of
+``signoff/colbuf.toml`` simulated. The ``hold`` bench integrates with gear
+and counts current pulses above 100 nA.
 
 .. list-table::
    :header-rows: 1
@@ -132,38 +144,45 @@ The ``hold`` bench integrates with gear and counts current pulses above
    * - Quiescent current
      - at most 16 uA, stated at 5.0 V and 27 C
      - ``iq``
-     - 14.97 uA
-     - 14.65 uA
-     - 14.13 uA
-     - 15.32 uA
+     - 13.67 uA
+     - 13.17 uA
+     - 13.20 uA
+     - 13.54 uA
+   * - Bias headroom, smallest VDS minus VDSAT
+     - no limit, the bench checks at least 50 mV
+     - ``iq``
+     - 171.6 mV
+     - 135.7 mV
+     - 146.1 mV
+     - 143.1 mV
    * - Settling, rising
      - at most 3 us
      - ``step``
+     - 1.63 us
+     - 1.57 us
+     - 1.18 us
      - 1.99 us
-     - 1.62 us
-     - 1.55 us
-     - 1.91 us
    * - Settling, falling
      - at most 3 us
      - ``step``
-     - 2.46 us
-     - 1.48 us
-     - 1.46 us
-     - 2.52 us
+     - 2.16 us
+     - 2.71 us
+     - 1.35 us
+     - 2.89 us
    * - Hold ripple, 10 pF
      - at most 2 mV
      - ``hold``
-     - 0.0013 mV
-     - 0.010 mV
-     - 0.0006 mV
-     - 0.0020 mV
+     - 0.0129 mV
+     - 0.176 mV
+     - 0.0155 mV
+     - 0.204 mV
    * - Hold ripple, column line
      - at most 2 mV
      - ``hold``
-     - 0.008 mV
-     - 0.049 mV
-     - 0.016 mV
-     - 0.028 mV
+     - 0.269 mV
+     - 0.477 mV
+     - 0.343 mV
+     - 0.285 mV
    * - Current pulses above 100 nA, 10 pF
      - none
      - ``hold``
@@ -181,165 +200,131 @@ The ``hold`` bench integrates with gear and counts current pulses above
    * - Trim step, smallest
      - at least 0.5 mV
      - ``trimdac``
-     - 0.665 mV
-     - 1.088 mV
-     - 0.672 mV
-     - 1.073 mV
+     - 0.666 mV
+     - 1.090 mV
+     - 0.673 mV
+     - 1.075 mV
    * - Trim step, largest
      - at most 1.5 mV
      - ``trimdac``
-     - 0.744 mV
-     - 1.217 mV
-     - 0.757 mV
-     - 1.198 mV
+     - 0.745 mV
+     - 1.218 mV
+     - 0.758 mV
+     - 1.199 mV
    * - Trim half-range, smaller
      - stretch, at least 12 mV
      - ``trimdac``
-     - 21.6 mV
+     - 21.7 mV
      - 35.2 mV
-     - 21.9 mV
-     - 34.6 mV
+     - 22.0 mV
+     - 34.7 mV
    * - Dead-zone width
      - no limit
      - ``trimdac``
-     - 0.89 mV
-     - 1.51 mV
-     - 1.13 mV
-     - 1.25 mV
+     - 5.66 mV
+     - 8.48 mV
+     - 5.87 mV
+     - 8.22 mV
    * - Zone centre at mid code
      - design aim 0.3 mV
      - ``trimdac``
-     - 0.03 mV
-     - -0.34 mV
-     - -0.02 mV
-     - -0.34 mV
+     - 0.20 mV
+     - -0.11 mV
+     - 0.10 mV
+     - -0.05 mV
 
-Every figure meets its limit at every crossing. In the run of ``make
-crossings`` the ``trimdac`` bench stopped at ss_passives_low, because one of
-its four runs of codes read the ngspice start-up file while another rewrote
-it. That was mended in the bench, and the figures of that column come from
-``signoff sim crossings/colbuf_crossings.toml trimdac --corner
-ss_passives_low`` run once after the repair. The 16 runs of ``make crossings``
-took 5 minutes 48 seconds.
+All 16 runs printed their figures. No figure misses its limit at any
+crossing. The closest to its limit is the falling step at ff_passives_high,
+2.89 us, which is 108 ns inside the 3 us limit (``step``, ff_passives_high,
+extracted). The falling step at ff_hot_low follows with
+2.71 us (``step``, ff_hot_low, extracted).
 
-Earlier run on the split-pair comparator
+The falling step is the slower one at every crossing, and it is slowest with
+fast transistors. The sign-off corner ff_hot, fast transistors with fast
+passives at 5.5 V, reads 2.68 us rising and 2.667 us falling on the same
+extraction (``step``, ff_hot, extracted, in the latest sign-off run of
+``signoff/colbuf.toml``). Slow passives at the same supply and temperature
+add 0.22 us to the falling step and take 0.69 us off the rising step.
+
+Step on the worst trimmed ff_hot samples
 ----------------------------------------
 
-With a one-unit overlap and no slew boost, the 10 pF hold at
-ss_passives_low rang with 104 current pulses above 100 nA and 13.5 mV of
-ripple, and settling took 3.27 us at ss_cold_high and 3.19 us at
-ff_passives_high (``make crossings``, schematic). The design notes give the
-cause and the two changes that mended them.
-
-Run on the first circuit
-------------------------
-
-These figures come from ``make crossings`` on the schematic netlist of the
-first circuit, assembled from its xschem cells, with no layout. Each figure is
-the one that the named bench printed at the named corner. The ``hold`` bench
-of this circuit counted output current pulses above 1 uA.
+The ``trim`` bench of the sign-off trims 20 mismatch samples at each corner.
+In the latest sign-off run of ``signoff/colbuf.toml``, a CI run on a clean
+clone whose folders are copied to ``build/ci_final_signoff``, the largest
+static errors after trim at ff_hot were those of samples 19 and 9, followed
+by sample 6 (``trim``, ff_hot, extracted). A step deck was run on each of
+these three samples at its trim code, and once without mismatch at mid code.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - Limit
-     - Bench
-     - ss_cold_high
-     - ff_hot_low
-     - ss_passives_low
-     - ff_passives_high
-   * - Quiescent current
-     - at most 16 uA, stated at 5.0 V and 27 C
-     - ``iq``
-     - 8.45 uA
-     - 8.56 uA
-     - 8.42 uA
-     - 8.67 uA
-   * - Settling, rising
-     - at most 3 us
-     - ``step``
-     - 2.29 us
-     - 1.81 us
-     - 1.56 us
-     - 4.83 us
-   * - Settling, falling
-     - at most 3 us
-     - ``step``
-     - 2.36 us
-     - 2.22 us
-     - 1.65 us
-     - 5.46 us
-   * - Hold ripple, 10 pF
-     - at most 2 mV
-     - ``hold``
-     - 6.13 mV
-     - 0.050 mV
-     - 13.3 mV
-     - 0.0063 mV
-   * - Hold ripple, column line
-     - at most 2 mV
-     - ``hold``
-     - 0.038 mV
-     - 0.058 mV
-     - 0.012 mV
-     - 0.161 mV
-   * - Current pulses, 10 pF
-     - none
-     - ``hold``
-     - 0
-     - 0
-     - 11
-     - 0
-   * - Current pulses, column line
-     - none
-     - ``hold``
-     - 0
-     - 0
-     - 0
-     - 0
-   * - Trim step, smallest
-     - at least 0.5 mV
-     - ``trimdac``
-     - 0.423 mV
-     - 0.922 mV
-     - 0.427 mV
-     - 0.892 mV
-   * - Trim step, largest
-     - at most 1.5 mV
-     - ``trimdac``
-     - 0.507 mV
-     - 1.17 mV
-     - 0.512 mV
-     - 1.25 mV
-   * - Trim half-range, smaller
-     - stretch, at least 12 mV
-     - ``trimdac``
-     - 14.9 mV
-     - 31.0 mV
-     - 15.0 mV
-     - 30.8 mV
-   * - Dead-zone width
-     - no limit
-     - ``trimdac``
-     - 1.68 mV
-     - 2.67 mV
-     - 2.03 mV
-     - 2.14 mV
+   * - Sample
+     - Seed
+     - Trim code
+     - Static error after trim
+     - Settling, rising
+     - Settling, falling
+     - View
+   * - 19
+     - 19
+     - 33
+     - 1.849 mV
+     - 2.623 us
+     - 2.596 us
+     - extracted
+   * - 9
+     - 9
+     - 32
+     - 1.764 mV
+     - 1.925 us
+     - 2.853 us
+     - extracted
+   * - 6
+     - 6
+     - 29
+     - 1.706 mV
+     - 1.821 us
+     - 2.845 us
+     - extracted
+   * - none, mismatch off
+     - 1
+     - 32
+     - not trimmed
+     - 2.680 us
+     - 2.667 us
+     - extracted
 
-All 16 runs printed their figures. Five rows miss their limits at one
-crossing or more.
+All figures in the table are at ff_hot. Each sample settles within the 3 us
+limit both rising and falling, and no figure misses. The closest is the
+falling step of sample 9, 2.853 us, which is 147 ns inside the limit.
+Samples 9 and 6 fall 186 ns and 178 ns slower than the part without
+mismatch, and rise 0.76 us and 0.86 us faster. Sample 19, which has the
+largest static error, settles a little faster than that part both ways.
+The static errors come from the ``trim`` bench, and the settling times from
+the step deck below.
 
-The slow settling follows the supply rather than the passives. Fast and hot
-at 4.5 V settles within 2.22 us, while fast transistors with slow passives at
-5.5 V take 4.83 us rising and 5.46 us falling. The sign-off corner ff_hot, at
-5.5 V with fast passives, takes 4.43 us and 5.19 us.
+The deck is ``bench/step.spice`` with the instance named ``xd``, as in
+``run2.sp``, and its TRIM0 to TRIM5 pins at the sample's code, TRIM0 being the
+lowest bit. At its top it includes the sample's ``header.spice`` and then
+``cells.spice`` from the copied trim folder,
+``build/ci_final_signoff/spec/trim/ff_hot_sample_N``, in the order of that
+folder's ``run2.sp``. The header sets the corner, the seed and the mismatch
+switch, and ``cells.spice`` is the extraction that the trim bench simulated.
+After the run the deck lists ``delvto`` of every transistor with
+``show m : delvto``. Run it as ``ngspice -b step.sp`` in a folder that holds a
+copy of the trim folder's ``.spiceinit``, which sets the hsa compatibility
+mode that the kit's models need.
 
-On 10 pF, OUT drifts 6.13 mV at ss_cold_high. At ss_passives_low it drifts
-13.3 mV after the rising approach, and the bench counts 11 current pulses
-there, so the limit-cycle row fails with slow transistors and fast passives
-on the light load. The falling approach at the same corner drifts 8.58 mV with no
-pulse. The column line holds within 0.2 mV at every crossing.
+The listing of each sample is identical to the one in its ``run2.log``, so
+the deck draws the same mismatch as the trim bench. For the row without
+mismatch, the deck takes the header of sample 19 with the mismatch switch off
+and the seed of the sign-off's ``step`` run, which makes it the header of
+that run apart from its comment line, and sets the pins to mid code. It
+reads 2.680 us rising and 2.667 us falling, the figures that the sign-off's
+``step`` printed at ff_hot to every digit (2.679573 us and 2.66676 us).
 
-The smallest trim step is 0.423 mV at ss_cold_high and 0.427 mV at
-ss_passives_low, short of 0.5 mV at both slow crossings as at the sign-off corner ss_cold.
+Only these three samples were stepped. The other 17 samples at ff_hot and
+the trimmed samples at tt and ss_cold were not, and neither were the
+crossing corners with mismatch. The ``hold``, ``iq`` and ``trimdac`` benches
+were not run on the trimmed samples.
