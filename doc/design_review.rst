@@ -345,8 +345,11 @@ covers it.
    * - 31
      - Settling at the 5.5 V crossings was run on the schematic only.
      - serious
-     - Not run on this cell yet.
-     - Listed.
+     - Crossings and the worst trimmed ff_hot samples run on the
+       extraction.
+     - ``make crossings`` (extracted): every figure met, falling step
+       2.89 us at ff_passives_high. ``step`` on ff_hot samples 19, 9 and 6
+       at their codes: at most 2.85 us (extracted), see doc/crossings.rst.
    * - 32
      - NT's label said 0.1 uA where it carries 0.5 uA.
      - moderate
