@@ -93,7 +93,8 @@ the TRIM pins from static levels and write the code that the production
 tester picks. The buffer needs no compensation network. It holds 10 pF lumped
 or the full line to a fraction of a millivolt. The bias lines start by
 themselves while the supply ramps, and the `function` bench's first level,
-4 us after a 20 us supply ramp, is within 1 mV at every sign-off corner.
+4 us after a 20 us supply ramp, is within 2.8 mV at every sign-off corner
+(2.17, 1.83 and 2.74 mV at tt, ss_cold and ff_hot, `function`, extracted).
 
 ### Production trim
 
