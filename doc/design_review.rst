@@ -382,8 +382,9 @@ covers it.
    * - 37
      - The drawn cell is about ten times the area its gate area needs.
      - moderate
-     - Not changed. The cell grew to 178,640 um2 with the larger output
-       devices and the replicas.
+     - Not changed. The cell grew to 167,270 um2 with the larger output
+       devices and the replicas, after narrower rows took it down from
+       178,640 um2.
      - ``colbuf.area_um2`` of ``colbuf_core``.
    * - 38 to 42
      - Cases of the first revision of the rest state (passive clamp at a

@@ -11,7 +11,7 @@ set loop_nets {GN GP KA DX}
 # Placement and wiring sizes in microns
 set finger_max 10.0
 set pair_finger_max 20.0
-set row_width 170.0
+set row_width 140.0
 set device_gap 1.0
 set ring_clear 1.0
 set zone_clear 0.6
@@ -29,7 +29,7 @@ set rails {VDD VSS}
 set wide_nets {VDD VSS OUT}
 set vertical_space 0.6
 set loop_space 0.6
-set loop_array_width 140.0
+set loop_array_width 180.0
 
 puts "colbuf layout: netlist $netlist_path"
 
