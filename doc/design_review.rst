@@ -322,8 +322,8 @@ covers it.
        currents, and the idle current read 14.1 to 18.5 uA over 20 parts.
      - serious
      - Zone of 8 Iu with a translinear rest, K a product of DAC units.
-     - ``iq`` 13.35 uA, ``iq_samples`` 13.12 to 13.57 uA (extracted, tt).
-       ``trim`` prints ``rest_ua`` per sample, 0.074 to 0.228 uA over the
+     - ``iq`` 13.35 uA, ``iq_samples`` 13.26 to 13.60 uA (extracted, tt).
+       ``trim`` prints ``rest_ua`` per sample, 0.073 to 0.221 uA over the
        three corners (extracted), held by the project row
        ``rest_current``.
    * - 29
@@ -442,7 +442,7 @@ decks of the prototype and by hand. The cell was built before this review.
      - serious
      - MN at L = 0.8 um, MND at 0.42/4, 0.4 pF damping into DX, replicas
        at four units.
-     - ``step`` at ff_hot: 2.68 us (``colbuf_core``, extracted).
+     - ``step`` at ff_hot: 2.69 us (``colbuf_core``, extracted).
 
 Checked and found sound by the reader: headroom of every new stack at
 ss_cold and 4.5 V (gns 0.23 V, gnu 0.46 V, vcp 2.12 V), MPD's share of the

@@ -45,7 +45,7 @@ The subcircuit is `colbuf VDD VSS IBIAS IN OUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRI
 ## Results
 
 Figures from `signoff run signoff/colbuf.toml` on the C-only extraction of
-the drawn cell, run by `.ci/run` on a clean clone at commit 68b7c7f, with
+the drawn cell, run by `.ci/run` on a clean clone at commit 5d60235, with
 the bench and corner of each run. Mismatch figures come from 20 fixed-seed
 samples per corner. `signoff/colbuf_core.toml` judges the drawn cell on its
 own with DRC, LVS and the `step` bench.
@@ -53,25 +53,25 @@ own with DRC, LVS and the `step` bench.
 | Row | Limit | tt | ss_cold (4.5 V, -40 C) | ff_hot (5.5 V, 105 C) | Bench, view |
 |---|---|---|---|---|---|
 | Quiescent current | at most 16 uA (stretch 10) | 13.35 uA | | | `iq`, extracted |
-| Quiescent current, every trimmed sample | at most 16 uA | 13.12 to 13.57 uA | | | `trim`, extracted |
-| Rest current of MP and MN, every trimmed sample (project row) | at most 0.3 uA | 0.087 to 0.178 uA | 0.074 to 0.172 uA | 0.117 to 0.228 uA | `trim`, extracted |
-| Settling, rising, far end, 5 mV | at most 3 us | 1.47 us | 1.34 us | 2.68 us | `step`, extracted |
-| Settling, falling | at most 3 us | 2.19 us | 1.52 us | 2.67 us | `step`, extracted |
-| Static error after trim, worst of 20 | at most 4 mV | 1.40 mV | 1.38 mV | 1.85 mV | `trim`, extracted |
-| Untrimmed offset sigma | stretch, at most 3 mV | 1.09 mV | 1.09 mV | 1.09 mV | `trim`, extracted |
-| Hold ripple, 10 pF | at most 2 mV | 0.020 mV | 0.015 mV | 0.279 mV | `hold`, extracted |
-| Hold ripple, column line | at most 2 mV | 0.49 mV | 0.37 mV | 0.21 mV | `hold`, extracted |
+| Quiescent current, every trimmed sample | at most 16 uA | 13.26 to 13.60 uA | | | `trim`, extracted |
+| Rest current of MP and MN, every trimmed sample (project row) | at most 0.3 uA | 0.085 to 0.194 uA | 0.073 to 0.206 uA | 0.108 to 0.221 uA | `trim`, extracted |
+| Settling, rising, far end, 5 mV | at most 3 us | 1.46 us | 1.34 us | 2.65 us | `step`, extracted |
+| Settling, falling | at most 3 us | 2.20 us | 1.53 us | 2.69 us | `step`, extracted |
+| Static error after trim, worst of 20 | at most 4 mV | 1.53 mV | 1.40 mV | 2.40 mV | `trim`, extracted |
+| Untrimmed offset sigma | stretch, at most 3 mV | 1.28 mV | 1.27 mV | 1.29 mV | `trim`, extracted |
+| Hold ripple, 10 pF | at most 2 mV | 0.019 mV | 0.014 mV | 0.242 mV | `hold`, extracted |
+| Hold ripple, column line | at most 2 mV | 0.51 mV | 0.37 mV | 0.24 mV | `hold`, extracted |
 | Current pulses above 100 nA, 10 pF and line | none | 0 | 0 | 0 | `hold`, extracted |
-| Hold ripple with the zone closed edge to edge, 10 pF, worst of 1.5 V, mid and VDD-0.5 V | at most 2 mV | 0.015 mV | 0.012 mV | 0.036 mV | `hold_narrow`, extracted |
-| Hold ripple with the zone closed edge to edge, line | at most 2 mV | 0.018 mV | 0.013 mV | 0.048 mV | `hold_narrow`, extracted |
+| Hold ripple with the zone closed edge to edge, 10 pF, worst of 1.5 V, mid and VDD-0.5 V | at most 2 mV | 0.016 mV | 0.012 mV | 0.040 mV | `hold_narrow`, extracted |
+| Hold ripple with the zone closed edge to edge, line | at most 2 mV | 0.019 mV | 0.014 mV | 0.050 mV | `hold_narrow`, extracted |
 | Current pulses, zone closed edge to edge | none | 0 | 0 | 0 | `hold_narrow`, extracted |
 | Trim step, smallest | at least 0.5 mV | 0.858 mV | 0.673 mV | 1.075 mV | `trimdac`, extracted |
 | Trim step, largest | at most 1.5 mV | 0.964 mV | 0.758 mV | 1.199 mV | `trimdac`, extracted |
 | Trim half-range, smaller | stretch, at least 12 mV | 27.9 mV | 22.0 mV | 34.7 mV | `trimdac`, extracted |
 | Zone centre at mid code | (design aim 0.3 mV) | +0.075 mV | +0.105 mV | -0.050 mV | `trimdac`, extracted |
 | Gray-level misses after a supply ramp | none | 0 | 0 | 0 | `function`, extracted |
-| Settling, worse of both, drawn cell | at most 3 us | 2.19 us | 1.52 us | 2.68 us | `step`, extracted (`colbuf_core`) |
-| Model settling against transistors, worse of rise and fall | at most 10 % | 213 % | 24 % | 69 % | `model`, extracted |
+| Settling, worse of both, drawn cell | at most 3 us | 2.20 us | 1.53 us | 2.69 us | `step`, extracted (`colbuf_core`) |
+| Model settling against transistors, worse of rise and fall | at most 10 % | 216 % | 24 % | 72 % | `model`, extracted |
 
 The drawn cell has zero DRC errors (KLayout deck and Magic) and an LVS match
 (`signoff run signoff/colbuf_core.toml`), and the planted fault that wires
@@ -93,8 +93,8 @@ the TRIM pins from static levels and write the code that the production
 tester picks. The buffer needs no compensation network. It holds 10 pF lumped
 or the full line to a fraction of a millivolt. The bias lines start by
 themselves while the supply ramps, and the `function` bench's first level,
-4 us after a 20 us supply ramp, is within 2.8 mV at every sign-off corner
-(2.17, 1.83 and 2.74 mV at tt, ss_cold and ff_hot, `function`, extracted).
+4 us after a 20 us supply ramp, is within 2.4 mV at every sign-off corner
+(1.78, 1.96 and 2.36 mV at tt, ss_cold and ff_hot, `function`, extracted).
 
 ### Production trim
 
@@ -134,13 +134,12 @@ specification. Only a run whose last line is `SIGNOFF PASS` is signed off;
 | `make check` | both, as CI does |
 | `.ci/run` | installs what CI needs, runs `make check` with an empty HOME and prints `signoff/pending` |
 
-CI wall time on 8 cores was 40 minutes 58 seconds for the whole of
-`.ci/run` on a clean clone at commit 68b7c7f, 33.4 minutes of it in the rows
-of `signoff run signoff/colbuf.toml` on the extraction and 6.6 minutes in its
-two planted circuit faults. That is over the 30 minutes that the project
-aims at. By the times of the run folders, the `trim` bench took about 13
-minutes and `hold_narrow`, which measures the zone before its three hold
-levels, about 9 minutes.
+CI wall time on 8 cores was 24 minutes 47 seconds for the whole of
+`.ci/run` on a clean clone at commit 5d60235, with nothing else running,
+17.9 minutes of it in the rows of `signoff run signoff/colbuf.toml` on the
+extraction and 6.0 minutes in its two planted circuit faults. An earlier run
+of the same configuration took 40 minutes 58 seconds while other
+simulations shared the machine.
 
 ## Files
 
