@@ -252,8 +252,8 @@ Step on the worst trimmed ff_hot samples
 The ``trim`` bench of the sign-off trims 20 mismatch samples at each corner.
 In the latest sign-off run of ``signoff/colbuf.toml``, a CI run on a clean
 clone whose folders are copied to ``build/ci_final_signoff``, the largest
-static errors after trim at ff_hot were those of samples 19 and 9, followed
-by sample 6 (``trim``, ff_hot, extracted). A step deck was run on each of
+static errors after trim at ff_hot were those of samples 14 and 13, followed
+by sample 19 (``trim``, ff_hot, extracted). A step deck was run on each of
 these three samples at its trim code, and once without mismatch at mid code.
 
 .. list-table::
@@ -266,41 +266,39 @@ these three samples at its trim code, and once without mismatch at mid code.
      - Settling, rising
      - Settling, falling
      - View
+   * - 14
+     - 14
+     - 33
+     - 2.397 mV
+     - 1.867 us
+     - 3.015 us, miss
+     - extracted
+   * - 13
+     - 13
+     - 33
+     - 1.829 mV
+     - 2.552 us
+     - 2.628 us
+     - extracted
    * - 19
      - 19
-     - 33
-     - 1.849 mV
-     - 2.623 us
-     - 2.596 us
-     - extracted
-   * - 9
-     - 9
-     - 32
-     - 1.764 mV
-     - 1.925 us
-     - 2.853 us
-     - extracted
-   * - 6
-     - 6
-     - 29
-     - 1.706 mV
-     - 1.821 us
-     - 2.845 us
+     - 31
+     - 1.676 mV
+     - 2.022 us
+     - 2.740 us
      - extracted
    * - none, mismatch off
      - 1
      - 32
      - not trimmed
-     - 2.680 us
-     - 2.667 us
+     - 2.645 us
+     - 2.687 us
      - extracted
 
-All figures in the table are at ff_hot. Each sample settles within the 3 us
-limit both rising and falling, and no figure misses. The closest is the
-falling step of sample 9, 2.853 us, which is 147 ns inside the limit.
-Samples 9 and 6 fall 186 ns and 178 ns slower than the part without
-mismatch, and rise 0.76 us and 0.86 us faster. Sample 19, which has the
-largest static error, settles a little faster than that part both ways.
+All figures in the table are at ff_hot. Sample 14 misses the 3 us limit on
+its falling step by 15 ns, and this case is listed in ``signoff/pending``.
+The other two samples settle within the limit both ways. The part without
+mismatch reads 2.645 us rising and 2.687 us falling.
 The static errors come from the ``trim`` bench, and the settling times from
 the step deck below.
 
@@ -321,8 +319,8 @@ the deck draws the same mismatch as the trim bench. For the row without
 mismatch, the deck takes the header of sample 19 with the mismatch switch off
 and the seed of the sign-off's ``step`` run, which makes it the header of
 that run apart from its comment line, and sets the pins to mid code. It
-reads 2.680 us rising and 2.667 us falling, the figures that the sign-off's
-``step`` printed at ff_hot to every digit (2.679573 us and 2.66676 us).
+reads 2.645 us rising and 2.687 us falling, the figures that the sign-off's
+``step`` printed at ff_hot.
 
 Only these three samples were stepped. The other 17 samples at ff_hot and
 the trimmed samples at tt and ss_cold were not, and neither were the
