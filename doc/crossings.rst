@@ -159,30 +159,30 @@ and counts current pulses above 100 nA.
      - at most 3 us
      - ``step``
      - 1.63 us
-     - 1.57 us
+     - 1.58 us
      - 1.18 us
-     - 1.99 us
+     - 2.00 us
    * - Settling, falling
      - at most 3 us
      - ``step``
      - 2.16 us
-     - 2.71 us
-     - 1.35 us
-     - 2.89 us
+     - 2.75 us
+     - 1.36 us
+     - 2.91 us
    * - Hold ripple, 10 pF
      - at most 2 mV
      - ``hold``
-     - 0.0129 mV
-     - 0.176 mV
-     - 0.0155 mV
-     - 0.204 mV
+     - 0.0122 mV
+     - 0.192 mV
+     - 0.0145 mV
+     - 0.181 mV
    * - Hold ripple, column line
      - at most 2 mV
      - ``hold``
-     - 0.269 mV
-     - 0.477 mV
-     - 0.343 mV
-     - 0.285 mV
+     - 0.273 mV
+     - 0.496 mV
+     - 0.338 mV
+     - 0.313 mV
    * - Current pulses above 100 nA, 10 pF
      - none
      - ``hold``
@@ -235,16 +235,17 @@ and counts current pulses above 100 nA.
 
 All 16 runs printed their figures. No figure misses its limit at any
 crossing. The closest to its limit is the falling step at ff_passives_high,
-2.89 us, which is 108 ns inside the 3 us limit (``step``, ff_passives_high,
-extracted). The falling step at ff_hot_low follows with
-2.71 us (``step``, ff_hot_low, extracted).
+2.91 us, which is 89 ns inside the 3 us limit (``step``, ff_passives_high,
+extracted). The falling step at ff_hot_low follows with 2.75 us (``step``,
+ff_hot_low, extracted). These runs used the drawn cell of commit 5d60235,
+the one of the README's results table.
 
 The falling step is the slower one at every crossing, and it is slowest with
 fast transistors. The sign-off corner ff_hot, fast transistors with fast
-passives at 5.5 V, reads 2.68 us rising and 2.667 us falling on the same
+passives at 5.5 V, reads 2.65 us rising and 2.69 us falling on the same
 extraction (``step``, ff_hot, extracted, in the latest sign-off run of
 ``signoff/colbuf.toml``). Slow passives at the same supply and temperature
-add 0.22 us to the falling step and take 0.69 us off the rising step.
+add 0.22 us to the falling step and take 0.65 us off the rising step.
 
 Step on the worst trimmed ff_hot samples
 ----------------------------------------
