@@ -89,7 +89,7 @@ simulates the extraction. Each run keeps its extraction, deck and log in
 The runs share four cores. A run of ``iq``, ``step`` or ``hold`` takes one,
 and a run of ``trimdac`` takes all four, because the bench runs four runs of
 codes at once. The ``trimdac`` runs therefore go one at a time. The full run
-below took 14 minutes 16 seconds, of which the four ``trimdac`` runs took
+below took 13 minutes 38 seconds, of which the four ``trimdac`` runs took
 about 12 minutes.
 
 The command prints each run as it starts and ends, then a table of all the
