@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Hold with the dead zone narrowed
+# Hold with the zone closed edge to edge
 
 import math
 import os
@@ -110,13 +110,18 @@ def kit_devices(cells, cell, path, nets):
     return devices
 
 
-def edge_devices(netlist):
-    """The fingers of M1a and M1b, which set the upper and the lower edge."""
+def cell_devices(netlist):
+    """Every kit MOS of the top cell, with its path and resolved nets."""
     cells = read_cells(netlist)
     if TOP_CELL not in cells:
         raise BenchError(f"{netlist} has no subcircuit {TOP_CELL}")
     ports = cells[TOP_CELL][0]
-    devices = kit_devices(cells, TOP_CELL, [], {port: port for port in ports})
+    return kit_devices(cells, TOP_CELL, [], {port: port for port in ports})
+
+
+def edge_devices(netlist):
+    """The fingers of M1a and M1b, which set the upper and the lower edge."""
+    devices = cell_devices(netlist)
     found = {}
     for kind, channel in (("upper", UPPER_CHANNEL), ("lower", LOWER_CHANNEL)):
         found[kind] = [device for device in devices if device["model"] == NMOS

@@ -44,12 +44,7 @@ def log(text):
 
 def bias_units(netlist):
     """One finger of each bias unit, with the sign that turns its vds drain to source."""
-    cells = hold_narrow.read_cells(netlist)
-    if hold_narrow.TOP_CELL not in cells:
-        raise BenchError(f"{netlist} has no subcircuit {hold_narrow.TOP_CELL}")
-    ports = cells[hold_narrow.TOP_CELL][0]
-    devices = hold_narrow.kit_devices(cells, hold_narrow.TOP_CELL, [],
-                                      {port: port for port in ports})
+    devices = hold_narrow.cell_devices(netlist)
     units = {}
     for key, label, gate, drain in BIAS_UNITS:
         fingers = [device for device in devices if device["model"] == hold_narrow.NMOS

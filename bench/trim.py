@@ -122,12 +122,7 @@ class Schedule:
 def output_devices(netlist):
     """Every finger of MP and of MN in the cell netlist, found by its nets."""
     try:
-        cells = hold_narrow.read_cells(netlist)
-        if hold_narrow.TOP_CELL not in cells:
-            raise BenchError(f"{netlist} has no subcircuit {hold_narrow.TOP_CELL}")
-        ports = cells[hold_narrow.TOP_CELL][0]
-        devices = hold_narrow.kit_devices(cells, hold_narrow.TOP_CELL, [],
-                                          {port: port for port in ports})
+        devices = hold_narrow.cell_devices(netlist)
     except hold_narrow.BenchError as problem:
         raise BenchError(str(problem)) from None
     found = {}
