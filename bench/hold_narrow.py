@@ -1,30 +1,19 @@
 #!/usr/bin/env python3
 # Hold with the zone closed edge to edge
 
-import math
 import os
 import pathlib
 import re
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import hold  # noqa: E402
 from spicerun import BenchError, finish, prepare, start, substitute  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 ZONE_DECK = ROOT / "bench" / "hold_narrow_zone.spice"
-HOLD_DECK = ROOT / "bench" / "hold_narrow.spice"
 ZONE_FIGURES = ("zone_open_mv", "zone_narrow_mv", "shift_mv")
-HOLD_FIGURES = ("ripple_lumped_mv", "ripple_line_mv", "pulses_lumped", "pulses_line")
-
-# Hold levels, each approached from the level below and the level above
-# The mid level is approached by the full steps of the hold bench, and each
-# end of the range by 0.2 V steps from inside and outside the range.
-HOLD_LEVELS = (
-    ("low", "1.5", "1.3", "(vdd+1)/2"),
-    ("mid", "(vdd+1)/2", "1.5", "vdd-0.5"),
-    ("high", "vdd-0.5", "(vdd+1)/2", "vdd-0.3"),
-)
 TOP_CELL = "colbuf"
 NMOS = "sky130_fd_pr__nfet_g5v0d10v5"
 PMOS = "sky130_fd_pr__pfet_g5v0d10v5"
@@ -152,27 +141,11 @@ def alter_lines(upper, lower, buffers, shift):
     return "\n".join(lines)
 
 
-def deck(template, header, netlist, upper, lower, buffers, shift, extra=None):
-    return substitute(template, {
+def zone_deck(header, netlist, upper, lower):
+    return substitute(ZONE_DECK, {
         "* INCLUDES": f".include {header}\n.include {netlist}",
-        "* EDGE DEVICES": alter_lines(upper, lower, buffers, shift),
-        **(extra or {}),
+        "* EDGE DEVICES": alter_lines(upper, lower, ("xprobe",), "zone_open / 2"),
     })
-
-
-def level_params(level, below, above):
-    return f".param level={{{level}}} below={{{below}}} above={{{above}}}"
-
-
-def worst_hold(readings):
-    """The worst ripple and pulse count of each load over the hold levels."""
-    worst = {}
-    for name in HOLD_FIGURES:
-        values = [float(figures[name]) for figures in readings.values()]
-        if any(math.isnan(value) or math.isinf(value) for value in values):
-            raise BenchError(f"{name} is not a number at every level")
-        worst[name] = max(values)
-    return worst
 
 
 # Run ngspice
@@ -204,7 +177,7 @@ def main():
         prepare(folder)
 
         # Measure the zone and the shift that closes it
-        text = deck(ZONE_DECK, header, netlist, upper, lower, ("xprobe",), "zone_open / 2")
+        text = zone_deck(header, netlist, upper, lower)
         log("running zone.sp")
         figures = read_figures(finish(folder, "zone", start(folder, "zone", text)), ZONE_FIGURES)
         log("zone: " + ", ".join(f"{key} {figures[key]}" for key in ZONE_FIGURES))
@@ -212,24 +185,10 @@ def main():
         if not 0 < shift < 0.02:
             raise BenchError(f"the shift that closes the zone is {figures['shift_mv']} mV")
 
-        # Hold with the zone closed at the three levels side by side
-        runs = []
-        for name, level, below, above in HOLD_LEVELS:
-            text = deck(HOLD_DECK, header, netlist, upper, lower, ("xlumped", "xline"),
-                        f"{shift:.6g}", {"* LEVELS": level_params(level, below, above)})
-            runs.append((name, start(folder, f"hold_{name}", text)))
-            log(f"running hold_{name}.sp")
-        readings, problems = {}, []
-        for name, process in runs:
-            try:
-                readings[name] = read_figures(finish(folder, f"hold_{name}", process), HOLD_FIGURES)
-                log(f"hold at the {name} level: " + ", ".join(
-                    f"{key} {readings[name][key]}" for key in HOLD_FIGURES))
-            except BenchError as problem:
-                problems.append(str(problem))
-        if problems:
-            raise BenchError("; ".join(problems))
-        figures.update({key: f"{value:.6g}" for key, value in worst_hold(readings).items()})
+        # Hold with the zone closed, after the steps of the hold bench
+        edge_lines = alter_lines(upper, lower, (hold.BUFFER,), f"{shift:.6g}")
+        readings = hold.run_holds(folder, header, netlist, edge_lines, prefix="narrow")
+        figures.update({key: f"{value:.6g}" for key, value in hold.worst(readings).items()})
     except (BenchError, OSError, ValueError) as problem:
         print(f"hold_narrow: error: {problem}", file=sys.stderr)
         return 1

@@ -22,8 +22,9 @@ OUT = pathlib.Path("build/crossings")
 MAX_JOBS = 4
 
 # Cores that one run of a bench takes, where it is more than one
-# The trimdac bench runs its four runs of codes at once, each on a core.
-BENCH_CORES = {"trimdac": 4}
+# The trimdac bench runs its four runs of codes at once, and the hold bench
+# its two loads, each on a core.
+BENCH_CORES = {"trimdac": 4, "hold": 2}
 
 # Stop a run after 45 minutes, past the 30 minutes that signoff allows a deck
 TIMEOUT_SECONDS = 45 * 60

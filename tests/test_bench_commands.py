@@ -7,6 +7,7 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
+import hold  # noqa: E402
 import hold_narrow  # noqa: E402
 import spicerun  # noqa: E402
 import trimdac  # noqa: E402
@@ -147,34 +148,12 @@ def test_trimdac_edge_lines():
         trimdac.read_edges(output, [32, 33, 34])
 
 
-def hold_reading(ripple_lumped, ripple_line, pulses_lumped, pulses_line):
-    return {"ripple_lumped_mv": str(ripple_lumped), "ripple_line_mv": str(ripple_line),
-            "pulses_lumped": str(pulses_lumped), "pulses_line": str(pulses_line)}
-
-
-@pytest.mark.parametrize("order", [("low", "mid", "high"), ("high", "mid", "low")])
-def test_worst_hold_over_the_levels(order):
-    readings = dict(zip(order, [hold_reading(0.003, 0.9, 0, 2),
-                                hold_reading(0.012, 0.004, 1, 0),
-                                hold_reading(0.002, 0.2, 0, 0)]))
-    worst = hold_narrow.worst_hold(readings)
-    assert worst == {"ripple_lumped_mv": 0.012, "ripple_line_mv": 0.9,
-                     "pulses_lumped": 1, "pulses_line": 2}
-
-
-def test_worst_hold_refuses_nan():
-    readings = {"low": hold_reading(0.003, "nan", 0, 0), "mid": hold_reading(0.01, 0.1, 0, 0)}
-    with pytest.raises(spicerun.BenchError, match="ripple_line_mv"):
-        hold_narrow.worst_hold(readings)
-
-
-def test_worst_hold_refuses_garbled_text():
-    readings = {"low": hold_reading(0.003, "1.2.3", 0, 0)}
-    with pytest.raises(ValueError):
-        hold_narrow.worst_hold(readings)
-
-
-def test_level_parameters_name_each_level():
-    line = hold_narrow.level_params("vdd-0.5", "(vdd+1)/2", "vdd-0.3")
-    assert line == ".param level={vdd-0.5} below={(vdd+1)/2} above={vdd-0.3}"
-    assert [name for name, *_ in hold_narrow.HOLD_LEVELS] == ["low", "mid", "high"]
+def test_narrowed_hold_deck_alters_the_loaded_buffer(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(EXTRACTED)
+    upper, lower = hold_narrow.edge_devices(netlist)
+    lines = hold_narrow.alter_lines(upper, lower, (hold.BUFFER,), "0.0041")
+    text = hold.deck_text(tmp_path / "header.spice", netlist, "lumped", lines)
+    assert f"alter @m.xbuffer.x9.m{NFET}[delvto] = $&moved" in text
+    assert "xbuffer vdd 0 bias in out 0 0 0 0 0 vdd colbuf" in text
+    assert text.index("alter @m.xbuffer") < text.index("\ntran ")
