@@ -18,7 +18,9 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
-from spicerun import FAILURE  # noqa: E402
+from hold import BAND, LOAD_TITLES, LOADS, OPENS, STEPS  # noqa: E402
+from hold import read_waveform as read_hold_waveform  # noqa: E402
+from spicerun import FAILURE, BenchError  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "colbuf.limits.toml"
 CONFIG = ROOT / "signoff" / "colbuf.toml"
@@ -45,10 +47,7 @@ LEVEL_LINE = re.compile(
 CODE_LINE = re.compile(rf"code (\d+): edges ({NUMBER}) mV and ({NUMBER}) mV")
 PRINTED = re.compile(rf"^(\w+)\s*=\s*({NUMBER})\s*$")
 TRAN_LINE = re.compile(r"^\s*tran\s", re.I)
-MEASURED_NODE = re.compile(
-    r"^\s*meas\s+tran\s+\w+_(rise|fall)\s+pp\s+(v\(\w+\))\s+from=(\S+)\s+to=(\S+)", re.I)
-SCALES = {"": 1, "m": 1e-3, "u": 1e-6, "n": 1e-9}
-APPROACHES = {"rise": "rising", "fall": "falling"}
+HOLD_COLUMNS = ["load", "kind", "name", "time", "start", "stop", "ripple_mv", "pulses"]
 
 
 # Short names of the specification's rows, for the table
@@ -320,30 +319,6 @@ def deck_with_wrdata(text, vectors):
     return "\n".join(lines) + "\n"
 
 
-def spice_time(text):
-    match = re.fullmatch(rf"({NUMBER})([mun]?)s?", text.lower())
-    if not match:
-        raise DatasheetError(f"cannot read the time {text!r}")
-    return float(match[1]) * SCALES[match[2]]
-
-
-def measured_nodes(text):
-    """The voltages that a deck measures peak to peak, and its windows by approach."""
-    nodes = []
-    windows = {}
-    for line in text.splitlines():
-        match = MEASURED_NODE.match(line)
-        if not match:
-            continue
-        approach, node, start, stop = match.groups()
-        if node not in nodes:
-            nodes.append(node)
-        window = (spice_time(start), spice_time(stop))
-        if windows.setdefault(approach, window) != window:
-            raise DatasheetError(f"the {approach} windows differ between nodes: {line.strip()}")
-    return nodes, windows
-
-
 def rerun(name, source, spiceinit, vectors, work):
     """Copy a run folder, add the wrdata, run ngspice and return (columns, figures)."""
     folder = work / name
@@ -391,6 +366,10 @@ def read_waveform(path, names):
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
+def agrees(value, signed):
+    return abs(value - signed) <= RERUN_TOLERANCE * max(abs(signed), 1e-3)
+
+
 def check_rerun(name, bench, corner, figures, limits, values):
     """Compare the rerun's printed figures with the sign-off's values of that run."""
     for spec in limits["spec"]:
@@ -402,9 +381,82 @@ def check_rerun(name, bench, corner, figures, limits, values):
             continue
         if figure not in figures:
             raise DatasheetError(f"{name}: the rerun printed no {figure}")
-        if abs(figures[figure] - signed[0]) > RERUN_TOLERANCE * max(abs(signed[0]), 1e-3):
+        if not agrees(figures[figure], signed[0]):
             raise DatasheetError(f"{name}: the rerun gave {figure} = {figures[figure]:.6g}, "
                                  f"but values.csv holds {signed[0]:.6g} for {spec['name']}")
+
+
+# Hold bench output
+
+def read_hold_windows(path):
+    """The holds of a hold_windows.csv as {load: [hold, ...]}, in file order."""
+    reader = csv.reader(read_text(path).splitlines())
+    header = next(reader, None)
+    if header != HOLD_COLUMNS:
+        raise DatasheetError(f"{path}: unexpected header {header}")
+    holds = {load: [] for load in LOADS}
+    for number, fields in enumerate(reader, start=2):
+        if len(fields) != len(HOLD_COLUMNS):
+            raise DatasheetError(f"{path} line {number}: expected {len(HOLD_COLUMNS)} fields, "
+                                 f"found {len(fields)}")
+        load, kind, name = fields[:3]
+        if load not in holds:
+            raise DatasheetError(f"{path} line {number}: unknown load {load!r}")
+        try:
+            step, start, stop, ripple = (float(field) for field in fields[3:7])
+            pulses = int(fields[7])
+        except ValueError:
+            raise DatasheetError(f"{path} line {number}: {','.join(fields[3:])} are not numbers")
+        if not all(math.isfinite(value) for value in (step, start, stop, ripple)):
+            raise DatasheetError(f"{path} line {number}: a value is not finite")
+        if not step <= start < stop:
+            raise DatasheetError(f"{path} line {number}: the window {start:.6g} s to "
+                                 f"{stop:.6g} s does not follow the step at {step:.6g} s")
+        holds[load].append({"kind": kind, "name": name, "time": step, "start": start,
+                            "stop": stop, "ripple_mv": ripple, "pulses": pulses})
+
+    # Check the count of holds on each load
+    short = [f"{len(found)} holds on {LOAD_TITLES[load]}, not {len(STEPS)}"
+             for load, found in holds.items() if len(found) != len(STEPS)]
+    if short:
+        raise DatasheetError(f"{path}: {'; '.join(short)}")
+    return holds
+
+
+def check_hold_windows(holds, corner, values):
+    """Compare each load's worst ripple with the sign-off's ripple row."""
+    for load, found in holds.items():
+        row = f"ripple_{load}"
+        signed = [value for where, value, _, _ in values.get(row, []) if where == corner]
+        if len(signed) != 1:
+            raise DatasheetError(f"values.csv holds {len(signed)} {row} values at {corner}, not 1")
+        worst = max(found, key=lambda hold: hold["ripple_mv"])
+        if not agrees(worst["ripple_mv"], signed[0]):
+            raise DatasheetError(f"hold_windows.csv gives {worst['ripple_mv']:.6g} mV after the "
+                                 f"{worst['name']} on {LOAD_TITLES[load]}, but values.csv holds "
+                                 f"{signed[0]:.6g} for {row}")
+
+
+def hold_traces(run_dir, holds):
+    """Each hold's OUT - IN in mV against the time since its window opened, in us."""
+    traces = {}
+    for load, found in holds.items():
+        path = run_dir / f"hold_{load}" / "waveform.txt"
+        try:
+            seconds, error, _ = read_hold_waveform(path)
+        except OSError as problem:
+            raise DatasheetError(f"cannot read {path}: {problem.strerror}")
+        except (BenchError, ValueError) as problem:
+            raise DatasheetError(f"{path}: {problem}")
+        traces[load] = []
+        for hold in found:
+            inside = (seconds >= hold["start"]) & (seconds <= hold["stop"])
+            if inside.sum() < 2:
+                raise DatasheetError(f"{path}: fewer than two points in the window after the "
+                                     f"{hold['name']}")
+            traces[load].append((hold["name"], (seconds[inside] - hold["start"]) * 1e6,
+                                 error[inside] * 1e3))
+    return traces
 
 
 # Log parsers
@@ -551,29 +603,28 @@ def plot_trim_transfer(centres, view, step_min, step_max):
     save_figure(pyplot, figure, "trim_transfer.png")
 
 
-def plot_hold(columns, nodes, windows, corner, view):
-    import numpy
-
+def plot_hold(traces, corner, view):
     pyplot = start_figure()
-    figure, axes = pyplot.subplot_mosaic([["full", "full"], ["rise", "fall"]],
-                                         figsize=(6, 4), dpi=100)
-    time_us = columns["time"] * 1e6
-    for node in nodes:
-        axes["full"].plot(time_us, columns[node], label=node)
-    axes["full"].set_title(f"hold bench, {corner}, {view}, 10 pF lumped and column line")
-    axes["full"].set_xlabel("time (us)")
-    axes["full"].set_ylabel("V")
-    axes["full"].legend()
-    for approach, (start, stop) in windows.items():
-        axis = axes[approach]
-        inside = (columns["time"] >= start) & (columns["time"] <= stop)
-        for node in nodes:
-            trace = columns[node][inside]
-            axis.plot(time_us[inside], (trace - numpy.mean(trace)) * 1e6, label=node)
-        axis.set_title(f"hold after the {APPROACHES[approach]} approach")
-        axis.set_xlabel("time (us)")
-        axis.set_ylabel("deviation from the mean (uV)")
-        axis.legend()
+    figure, axes = pyplot.subplot_mosaic([list(traces), ["legend"] * len(traces)],
+                                         height_ratios=[5, 1], figsize=(6, 4), dpi=100)
+    opening = {
+        "lumped": f"window from {OPENS * 1e6:g} us after the step, or from OUT's\n"
+                  f"last entry into the {BAND * 1e3:g} mV band if later",
+        "line": f"window from {OPENS * 1e6:g} us after the step",
+    }
+    load_names = {"lumped": "10 pF", "line": "column line"}
+    for load, found in traces.items():
+        axis = axes[load]
+        for name, time_us, error_mv in found:
+            axis.plot(time_us, error_mv, label=name)
+        axis.set_title(f"hold bench, {corner}, {view}, {load_names[load]}\n{opening[load]}")
+        axis.set_xlabel("time since the window opened (us)")
+        axis.set_ylabel("OUT - IN (mV)")
+
+    # Name the holds once, below both panels
+    axes["legend"].axis("off")
+    axes["legend"].legend(*axes[next(iter(traces))].get_legend_handles_labels(),
+                          ncol=2, loc="center")
     save_figure(pyplot, figure, "hold.png")
 
 
@@ -625,23 +676,26 @@ def write_datasheet(signoff_dir, spec_dir, keep_runs):
                     for *_, netlist in values.get(spec["name"], [])}
         views[bench] = bench_view(bench, config, netlists, spec_dir)
 
-    # Find the reruns' folders and the hold deck's nodes
+    # Read the hold bench's windows and waveforms
+    hold_dir = spec_dir / "hold" / HOLD_CORNER
+    holds = read_hold_windows(hold_dir / "hold_windows.csv")
+    check_hold_windows(holds, HOLD_CORNER, values)
+    traces = hold_traces(hold_dir, holds)
+    log(f"read {sum(len(found) for found in holds.values())} holds at {HOLD_CORNER} "
+        f"from {hold_dir}, worst ripple agrees with values.csv")
+
+    # Find the reruns' folders
     spiceinit = signoff_dir / "spice" / ".spiceinit"
     if "set num_threads=1" not in read_text(spiceinit).splitlines():
         raise DatasheetError(f"{spiceinit} does not set num_threads=1")
-    hold_source = spec_dir / "hold" / HOLD_CORNER
-    hold_nodes, hold_windows = measured_nodes(read_text(hold_source / "run.sp"))
-    if not hold_nodes or set(hold_windows) != set(APPROACHES):
-        raise DatasheetError(f"{hold_source / 'run.sp'} measures no node peak to peak "
-                             f"after both approaches")
-    jobs = {f"hold {HOLD_CORNER}": (hold_source, hold_nodes)}
+    jobs = {}
     for corner in PLOT_CORNERS:
         jobs[f"step {corner}"] = (spec_dir / "step" / corner, ["v(in)", "v(far)"])
     for name, (source, _) in jobs.items():
         if not (source / "run.sp").is_file() or not (source / "cells.spice").is_file():
             raise DatasheetError(f"{name}: missing run.sp or cells.spice in {source}")
 
-    # Rerun the decks, the long hold first
+    # Rerun the step decks
     work = pathlib.Path(tempfile.mkdtemp(prefix="colbuf_datasheet_"))
     log(f"rerunning {len(jobs)} decks in {work}, at most {MAX_JOBS} at once")
     results = {}
@@ -673,8 +727,7 @@ def write_datasheet(signoff_dir, spec_dir, keep_runs):
     plot_static_error(errors, samples, views["trim"], specs["static_error"]["max"])
     plot_trim_transfer(centres, views["trimdac"], specs["trim_step_min"]["min"],
                        specs["trim_step_max"]["max"])
-    plot_hold(results[f"hold {HOLD_CORNER}"], hold_nodes, hold_windows, HOLD_CORNER,
-              views["hold"])
+    plot_hold(traces, HOLD_CORNER, views["hold"])
     log("done")
     return 0
 

@@ -21,6 +21,8 @@ LIMITS = {
 CONFIG = {"name": "colbuf", "cell": [{"name": "colbuf", "layout": "build/layout/colbuf.gds"}],
           "bench": [{"name": "step"}, {"name": "trim", "cell": "colbuf"}, {"name": "model"}]}
 PENDING = {"colbuf:spec:fit": "the model is not built yet."}
+US = 1e-6
+HOLD_NAMES = [f"hold {number}" for number in range(1, 9)]
 
 
 def values(settle=(2.0, 2.5), errors=(1.0, 3.0, 2.0)):
@@ -135,10 +137,74 @@ def test_wrdata_after_tran():
         datasheet.deck_with_wrdata(deck + "tran 1n 1u\n", ["v(in)"])
 
 
-def test_hold_nodes_and_windows():
-    deck = ("meas tran ripple_lumped_rise pp v(out_lumped) from=10u to=30u > /dev/null\n"
-            "meas tran ripple_line_fall pp v(out_line) from=41u to=61u > /dev/null\n")
-    nodes, windows = datasheet.measured_nodes(deck)
-    assert nodes == ["v(out_lumped)", "v(out_line)"]
-    assert windows["rise"] == pytest.approx((10e-6, 30e-6))
-    assert windows["fall"] == pytest.approx((41e-6, 61e-6))
+def hold_run(folder, ripples=None):
+    """A hold run folder with 8 holds a load, 10 us apart, and OUT - IN of 0.01 mV per us."""
+    ripples = ripples or {"lumped": [1.0] * 8, "line": [0.5] * 8}
+    lines = [",".join(datasheet.HOLD_COLUMNS)]
+    for load, values in ripples.items():
+        for number, (name, ripple) in enumerate(zip(HOLD_NAMES, values)):
+            step = 10 * number * US
+            lines.append(f"{load},approach,{name},{step:.9g},{step + 3 * US:.9g},"
+                         f"{step + 5 * US:.9g},{ripple:.9g},0")
+        run = folder / f"hold_{load}"
+        run.mkdir(parents=True)
+        rows = [f"{time * US:.10e} 1.5 {1.5 + time * 1e-5:.10e} 0" for time in range(90)]
+        (run / "waveform.txt").write_text("time v(in) v(out) i(vprobe)\n" + "\n".join(rows) + "\n")
+    (folder / "hold_windows.csv").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def signed_ripples(lumped=1.0, line=0.5):
+    return {"ripple_lumped": [("tt", lumped, "mV", "configured")],
+            "ripple_line": [("tt", line, "mV", "configured")]}
+
+
+def test_hold_windows_and_traces(tmp_path):
+    run = hold_run(tmp_path)
+    holds = datasheet.read_hold_windows(run / "hold_windows.csv")
+    assert [hold["name"] for hold in holds["line"]] == HOLD_NAMES
+    assert holds["lumped"][2]["start"] == pytest.approx(23 * US)
+    datasheet.check_hold_windows(holds, "tt", signed_ripples())
+
+    traces = datasheet.hold_traces(run, holds)
+    name, time_us, error_mv = traces["line"][2]
+    assert name == "hold 3"
+    assert time_us == pytest.approx([0, 1, 2])
+    assert error_mv == pytest.approx([0.23, 0.24, 0.25])
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace("ripple_mv", "ripple"),
+    lambda text: text.replace(",1,0\n", ",one,0\n", 1),
+    lambda text: text.replace(",0\n", "\n", 1),
+    lambda text: text.replace("line,", "lines,", 1),
+    lambda text: "\n".join(text.splitlines()[:-1]) + "\n",
+])
+def test_hold_windows_garbled(tmp_path, edit):
+    csv_path = hold_run(tmp_path) / "hold_windows.csv"
+    csv_path.write_text(edit(csv_path.read_text()))
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_hold_windows(csv_path)
+
+
+def test_hold_waveform_missing(tmp_path):
+    run = hold_run(tmp_path)
+    holds = datasheet.read_hold_windows(run / "hold_windows.csv")
+    (run / "hold_line" / "waveform.txt").unlink()
+    with pytest.raises(datasheet.DatasheetError, match="cannot read"):
+        datasheet.hold_traces(run, holds)
+
+
+@pytest.mark.parametrize("worst", [0, 7])
+def test_hold_worst_ripple_against_values(tmp_path, worst):
+    ripples = [0.1] * 8
+    ripples[worst] = 1.2
+    run = hold_run(tmp_path, {"lumped": ripples, "line": [0.5] * 8})
+    holds = datasheet.read_hold_windows(run / "hold_windows.csv")
+    signed = signed_ripples(lumped=1.2)
+    datasheet.check_hold_windows(holds, "tt", signed)
+    with pytest.raises(datasheet.DatasheetError, match=f"after the {HOLD_NAMES[worst]}"):
+        datasheet.check_hold_windows(holds, "tt", signed_ripples(lumped=1.21))
+    del signed["ripple_line"]
+    with pytest.raises(datasheet.DatasheetError, match="0 ripple_line values at tt"):
+        datasheet.check_hold_windows(holds, "tt", signed)
