@@ -646,3 +646,56 @@ tens of nA that the pair gives just past the edge. The replicas went back to
 128/1 and 32/0.8 (2.68 us, ``step``, extracted). A smaller damping
 capacitor into DX (0.4 pF instead of 0.5 pF) and MND at 0.42/4 had taken the
 falling step at ff_hot from 2.66 to 2.35 us on the schematic.
+
+Ring on 10 pF and creep on the line after a step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the hold window opened 3 us after each step, and after full-scale steps
+and 0.2 V approaches at both ends and mid range, the cell with MP at 160/1
+and MN at 40/0.8 read 3.82 and 8.61 mV on 10 pF at tt and ff_hot and 3.47 mV
+on the line at ff_hot, with a current pulse at both corners (``hold``,
+extracted). The hold deck had opened its window 5 us after half-scale steps,
+which missed both effects.
+
+On 10 pF OUT overshot past the zone edge at the end of the slew and rang
+across the zone with a period near 1 us. At the end of a slew the mirror
+diode carries only I_out / N, so the gate of the output device is a pole at
+I_out / (N nUt C_gate), near 1 Mrad/s at 10 uA with N_p = 571 and MP's
+160 um2 gate, far below the loop's crossover. After the drive stops the
+output current decays roughly as N C_gate nUt / t, so the charge that MP or
+MN delivers after the crossing scales with N C_gate. Output devices and
+replicas at a quarter of their width (MP 40/1, MN 10/0.8) cut N C_gate by
+16 and brought the 10 pF hold at ff_hot to 0.31 mV (hand-run ``hold``
+decks, extracted).
+
+On the line the near end lands a few millivolts from its rest point and
+creeps there through the rest current. After the approach to VDD - 0.5 V
+from above the rest point sat 2.1 mV below IN at ff_hot, because MN at L =
+0.8 um carries more at 5 V of drain voltage than its diode-connected
+replica, and MP at 0.5 V less. MN went to 25/1.5 with its replica R1n at
+20/1.5, which moved that rest point to 0.8 mV below IN and cut the worst
+level error at ff_hot from 3.56 to 2.08 mV, and MND to 0.42/5 to keep the
+falling slew. K went from 10 to 20 DAC units squared (R2p and R2n at 40/1),
+which speeds the creep and leaves the nominal rest current at 116 to 151 nA.
+MP at 37.5/1 is the compromise between the rising step at 5.5 V and 105 C,
+which overshoots more with a wider MP, and the narrowed hold at ff_hot,
+which kept a current pulse on the line with a narrower one. The damping capacitor into DX went to 0.3 pF
+for the falling step's tail. Every hold row now holds at the three corners
+(``hold``, extracted), and the hold at the crossings is recorded in
+``doc/crossings.rst``.
+
+Attempts that did not go in:
+
+* A zone of six units instead of eight held every hold with more margin,
+  but one of the 20 trimmed samples rested at 0.32 uA at tt and 0.42 uA at
+  ss_cold against the 0.3 uA of ``rest_current`` (``trim``, extracted).
+* Two clamp junctions in series at each gate node, which make the rest law
+  I_MP I_clamp^2 = K and double the creep speed for the same rest current,
+  halved the node conductance at rest, and 10 pF rang at 2.1 to 2.7 mV at
+  105 C (hand-run ``hold`` decks, extracted).
+* Pair quarters at 160/8 halved the zone-width spread, but their capacitance
+  slowed the loop: ``step`` read 3.4 us at ff_hot and OUT on 10 pF never
+  settled into the 5 mV band (extracted).
+* Damping capacitors of 0.35 and 0.3 pF let the narrowed hold ring on 10 pF
+  with 4 to 7 current pulses at tt and ff_hot (``hold_narrow``, extracted),
+  so the capacitor into KA stays at 0.5 pF.

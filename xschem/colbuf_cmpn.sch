@@ -149,8 +149,8 @@ C {lab_pin.sym} 260 -240 0 0 {name=l31 lab=NB}
 N 320 -240 340 -240 {}
 C {lab_pin.sym} 340 -240 0 1 {name=l32 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -80 0 0 {name=xcd
-W=14.1
-L=14.1
+W=12
+L=12
 MF=1
 model=cap_mim_m3_1
 spiceprefix=""
@@ -159,7 +159,7 @@ N 300 -110 300 -130 {}
 C {lab_pin.sym} 300 -130 0 1 {name=l33 lab=DX}
 N 300 -50 300 -30 {}
 C {lab_pin.sym} 300 -30 0 1 {name=l34 lab=OUT}
-T {0.4 pF damping from OUT into a node that
+T {0.3 pF damping from OUT into a node that
 does not swing, less than at KA for the falling step} 360 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 -400 0 0 {name=xgu
 W=0.875

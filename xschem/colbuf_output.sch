@@ -30,9 +30,9 @@ N -20 -400 -40 -400 {}
 C {lab_pin.sym} -40 -400 0 0 {name=l3 lab=GP}
 N 20 -400 40 -400 {}
 C {lab_pin.sym} 40 -400 0 1 {name=l4 lab=VDD}
-T {MPD 0.42/1.5, MP:MPD about 570} 60 -460 0 0 0.2 0.2 {}
+T {MPD 0.42/1.5, MP:MPD 134} 60 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -240 0 0 {name=xp
-W=160
+W=37.5
 L=1
 nf=1
 mult=1
@@ -47,11 +47,11 @@ N -20 -240 -40 -240 {}
 C {lab_pin.sym} -40 -240 0 0 {name=l7 lab=GP}
 N 20 -240 40 -240 {}
 C {lab_pin.sym} 40 -240 0 1 {name=l8 lab=VDD}
-T {MP 160/1, long enough that its
-current at rest barely follows OUT} 60 -300 0 0 0.2 0.2 {}
+T {MP 37.5/1, small gate so that GP
+turns MP off quickly at the edge} 60 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -80 0 0 {name=xn
-W=40
-L=0.8
+W=25
+L=1.5
 nf=1
 mult=1
 model=nfet_g5v0d10v5
@@ -65,11 +65,11 @@ N -20 -80 -40 -80 {}
 C {lab_pin.sym} -40 -80 0 0 {name=l11 lab=GN}
 N 20 -80 40 -80 {}
 C {lab_pin.sym} 40 -80 0 1 {name=l12 lab=VSS}
-T {MN 40/0.8, shorter than MP
-for the falling step} 60 -140 0 0 0.2 0.2 {}
+T {MN 25/1.5, long enough that its
+current at rest barely follows OUT} 60 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 80 0 0 {name=xnd
 W=0.42
-L=4
+L=5
 nf=1
 mult=1
 model=nfet_g5v0d10v5
@@ -83,7 +83,7 @@ N -20 80 -40 80 {}
 C {lab_pin.sym} -40 80 0 0 {name=l15 lab=GN}
 N 20 80 40 80 {}
 C {lab_pin.sym} 40 80 0 1 {name=l16 lab=VSS}
-T {MND 0.42/4, MN:MND about 480} 60 20 0 0 0.2 0.2 {}
+T {MND 0.42/5, MN:MND about 200} 60 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 -80 0 0 {name=xbn
 W=1
 L=4
@@ -185,7 +185,7 @@ C {lab_pin.sym} 560 80 0 0 {name=l215 lab=ND}
 N 620 80 640 80 {}
 C {lab_pin.sym} 640 80 0 1 {name=l216 lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 -400 0 0 {name=xr1p
-W=128
+W=30
 L=1
 nf=1
 mult=1
@@ -202,7 +202,7 @@ N 920 -400 940 -400 {}
 C {lab_pin.sym} 940 -400 0 1 {name=l220 lab=VDD}
 T {replica of MP, 8 DAC units} 960 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 -240 0 0 {name=xr2p
-W=80
+W=40
 L=1
 nf=1
 mult=1
@@ -217,7 +217,7 @@ N 880 -240 860 -240 {}
 C {lab_pin.sym} 860 -240 0 0 {name=l223 lab=vcp}
 N 920 -240 940 -240 {}
 C {lab_pin.sym} 940 -240 0 1 {name=l224 lab=VDD}
-T {four clamps' width, 4 DAC units} 960 -300 0 0 0.2 0.2 {}
+T {K of 20 DAC units squared, 4 DAC units} 960 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 -80 0 0 {name=xrpu
 W=0.5
 L=1
@@ -348,8 +348,8 @@ C {lab_pin.sym} 1160 240 0 0 {name=l255 lab=vcp}
 N 1220 240 1240 240 {}
 C {lab_pin.sym} 1240 240 0 1 {name=l256 lab=VDD}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 -400 0 0 {name=xr1n
-W=32
-L=0.8
+W=20
+L=1.5
 nf=1
 mult=1
 model=nfet_g5v0d10v5
@@ -365,7 +365,7 @@ N 1520 -400 1540 -400 {}
 C {lab_pin.sym} 1540 -400 0 1 {name=l264 lab=VSS}
 T {replica of MN, 8 DAC units} 1560 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 -240 0 0 {name=xr2n
-W=80
+W=40
 L=1
 nf=1
 mult=1
@@ -380,7 +380,7 @@ N 1480 -240 1460 -240 {}
 C {lab_pin.sym} 1460 -240 0 0 {name=l267 lab=vcn}
 N 1520 -240 1540 -240 {}
 C {lab_pin.sym} 1540 -240 0 1 {name=l268 lab=VSS}
-T {four clamps' width, 4 DAC units} 1560 -300 0 0 0.2 0.2 {}
+T {K of 20 DAC units squared, 4 DAC units} 1560 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 -80 0 0 {name=xpi0
 W=8
 L=20
