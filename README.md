@@ -90,7 +90,7 @@ crossings of the corners are recorded in `doc/crossings.rst`.
 
 Take the 1 uA bias from a current source that can rise to about 1 V. Drive
 the TRIM pins from static levels and write the code that the production
-tester picks. The buffer needs no compensation network. It holds 10 pF lumped
+tester picks. With a capacitive load the buffer needs no compensation network. It holds 10 pF lumped
 or the full line to a fraction of a millivolt. The bias lines start by
 themselves while the supply ramps, and the `function` bench's first level,
 4 us after a 20 us supply ramp, is within 2.4 mV at every sign-off corner
