@@ -21,7 +21,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem/home
 
 OSDI := build/model/colbuf.osdi
 
-.PHONY: all netlist layout layout-png model test signoff crossings datasheet linearity yield check clean
+.PHONY: all netlist layout layout-png model test signoff crossings hold-crossings datasheet linearity yield check clean
 .DELETE_ON_ERROR:
 
 all: netlist model
@@ -87,6 +87,10 @@ signoff: netlist layout model
 # Run the short benches at the crossings of the corners, outside CI
 crossings: netlist
 	python3 scripts/crossings.py
+
+# Run the hold at the ten crossings of supply, temperature and process, outside CI
+hold-crossings: netlist
+	python3 scripts/crossings.py --config crossings/colbuf_hold_crossings.toml --out build/crossings/hold
 
 # Write the datasheet's table and plots from the last sign-off run
 datasheet:

@@ -41,17 +41,20 @@ With U = 0.5 uA and the DAC unit Iu = U/36 (13.9 nA), one quarter carries
    lower edge:  I(M1b) = 4U + I_D - 2U - 7 Iu = 144 + 7 + code - 72 - 7 (104 at mid code)
 
 At mid code each edge sits four units outside the balance current, so the
-zone is 8 Iu wide (7.3 mV at tt, ``hold_narrow`` zone deck, schematic). One
+zone is 8 Iu wide (9.27 mV between the points where MP and MN carry 1 uA,
+at tt, ``hold_narrow`` zone deck, extracted). One
 PMOS unit fed by a DAC unit adds into GP, and seven DAC units join the 2U
 sink under GN. Every term is a count of one unit geometry:
 NMOS units of W/L 6/12 for the tail, the sinks, the reference and the DAC,
 and PMOS units of W/L 8/20 for every source, each mirrored from a diode of
 the same unit. The zone centre at mid code is therefore a ratio of counts and
-moves little with temperature. ``trimdac`` prints it as ``centre_mv``. It
-sits a few tenths of a millivolt from zero, because the PMOS sources and the
-DAC copy into GP run at 0.6 to 1.0 V of VSD, against 1.1 to 1.4 V for the
-reference diodes and the sources into DX, and channel-length modulation
-leaves GP about 0.9 units short.
+moves little with temperature. ``trimdac`` prints it as ``centre_mv``, the
+mean of the two input offsets at which the output sources and sinks 1 uA:
+0.96, 0.87 and 0.78 mV at tt, ss_cold and ff_hot (``trimdac``, extracted).
+Those points lie on the translinear part of the rest law described below,
+where MP and MN differ in mirror ratio, so the centre is not the rest point.
+The rest point of the nominal part at mid range lies within 0.2 mV of IN
+(see the table below), and the tester trims on the rest point.
 
 One code moves both edges together by 2 Iu / gm1, where gm1 is the
 transconductance of one quarter (about 20 /V times 1.5 uA at tt). One PMOS
@@ -113,19 +116,28 @@ Damping and slewing
 
 The loop is the comparator transconductance gm1 / 2 into the output
 integrator. A 0.5 pF MIM capacitor goes from OUT into KA, the node between
-the two cascodes of M1a, and a 0.4 pF one into DX. The smaller one on the
-sink side lets MN turn off sooner at the end of a falling step. Both nodes carry their full
-quarter current at all times and do not swing. With the mirror ratios
-N_p = 571 (MP 160/1 against MPD 0.42/1.5) and N_n = 476 (MN 40/0.8 against
-MND 0.42/4), the loop and the slew rate are
+the two cascodes of M1a, and a 0.3 pF one into DX. The smaller one on the
+sink side lets MN turn off sooner at the end of a falling step. Both nodes
+carry their full quarter current at all times and do not swing. With the
+mirror ratios N_p = 134 (MP 37.5/1 against MPD 0.42/1.5) and N_n = 198
+(MN 25/1.5 against MND 0.42/5), the loop and the slew rate are
 
 .. code-block:: text
 
    omega_u = (gm1 / 2) / (C_d + C_L / N)
    SR      = (I_T / 4) / (C_d + C_L / N)
 
-With I_T / 4 = 1.5 uA and C_d = 0.5 pF, the near end of the line slews at
-about 2 V/us at tt.
+With I_T / 4 = 1.5 uA, C_d = 0.5 pF and C_L / N_p = 0.75 pF on the line, the
+comparators slew the near end at about 1.2 V/us, which leaves the boost
+devices below to take the first volts of a large step.
+
+The mirror ratios are low on purpose. At the end of a slew the mirror diode
+carries only I_out / N, so the gate of MP or MN is a pole at
+I_out / (N nUt C_gate), and after the drive stops the output current decays
+roughly as N C_gate nUt / t. The charge that the output device delivers after
+OUT crosses IN, which sets the overshoot on 10 pF and the landing error on
+the line, therefore scales with N C_gate. With MP at 160/1 and N_p = 571 the
+10 pF hold rang across the zone with a period near 1 us.
 
 Two boost devices of W/L 1/4 take over the first part of a large step. An
 NMOS from GP to OUT and a PMOS from GN to OUT (body on VDD) have their gates
@@ -143,7 +155,7 @@ the sink takes. A clamp takes the surplus at each node: two PMOS devices of
 from VDD to GN with their gates on ``vcn``. Each clamp forms a translinear
 loop with its output device, because the gate-source voltages of MP and of
 the clamp add up to VDD - vcp. A replica sets vcp: R1p, at MP's length
-(128/1), carries 8 Iu from VDD, and R2p (80/1) is stacked under it with
+(30/1), carries 8 Iu from VDD, and R2p (40/1) is stacked under it with
 4 Iu. In weak inversion the loop gives
 
 .. code-block:: text
@@ -152,8 +164,8 @@ the clamp add up to VDD - vcp. A replica sets vcp: R1p, at MP's length
    I_clamp        = e_p + I_MPD,  e_p the surplus at GP
    I_MP           = K_p / e_p  inside the zone
 
-and the mirror image holds at GN with R1n (32/0.8, at MN's length) and R2n
-(80/1), fed from a PMOS line that carries four DAC units. K is 10 Iu2 on
+and the mirror image holds at GN with R1n (20/1.5, at MN's length) and R2n
+(40/1), fed from a PMOS line that carries four DAC units. K is 20 Iu2 on
 each side, a product of DAC unit currents and device ratios, so it tracks
 the corners with Iu. The output rests where MP and MN carry the same
 current, e_p + e_n = w, so
@@ -162,11 +174,12 @@ current, e_p + e_n = w, so
 
    I_x = (K_p + K_n) / w,   e_p / e_n = K_p / K_n
 
-A node's conductance is (I_clamp + I_MPD) / nUt, about 1.2 uS at the rest
-point (e near 4 Iu) and 2 sqrt(K / N) / nUt, about 0.15 uS, at the edge.
-After an approach the output creeps from the edge to the rest point with a
-time constant near C w_v / (4 I_x), about 1.6 us on the line at tt and ten
-times faster on 10 pF.
+A node's conductance is (I_clamp + I_MPD) / nUt, about 1.6 uS at the rest
+point (e near 4 Iu) and 2 sqrt(K / N) / nUt, about 0.3 uS, at the edge.
+After an approach the output creeps from where it lands to the rest point
+with a time constant near C w_v / (4 I_x), about 1.4 us on the line at tt
+and ten times faster on 10 pF. The hold window opens 3 us after a step, so
+the creep must end well inside that time, which sets K.
 
 The replicas carry four units rather than one because the clamps' gate
 capacitance couples every swing of GP and GN into vcp and vcn. With one
@@ -175,59 +188,62 @@ in the meantime, GN fell far below its rest, and MN came back late after
 every overshoot. Decoupling devices on vcn and vcp instead held those nodes
 but took about 100 us to charge after the supply ramp.
 
-The figures below come from a probe deck that forces OUT and ramps IN slowly
-(schematic, nominal part, with zero-volt probes in series with MP, MN and
-the clamps). The rest point is where MP and MN carry the same current, and
-the zone edges are where either carries 1 uA.
+The rest figures below come from a hand-run deck on the extraction of the
+nominal part, with 10 pF at OUT and IN held for 19 us at each level after a
+0.2 V approach from below, reading the drain currents of MP and MN and
+OUT - IN over the last 2.5 us. The zone is the one that ``trimdac`` reads at
+mid code, between the input offsets at which the output sources and sinks
+1 uA, and the idle current is that of the 20 trimmed samples (``trim``).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Rest current, 1.5 V / mid / VDD - 0.5 V
-     - Rest point, 1.5 V / VDD - 0.5 V
-     - Zone at mid range
-     - Idle current in the zone
+     - Rest current of MP, 1.5 V / mid / VDD - 0.5 V
+     - Rest point OUT - IN, 1.5 V / mid / VDD - 0.5 V
+     - Zone at mid code
+     - Idle current, trimmed samples
    * - tt
-     - 104 / 108 / 113 nA
-     - -0.62 / +0.89 mV
-     - -3.31 to +3.81 mV
-     - 12.8 to 13.5 uA
+     - 136 / 129 / 122 nA
+     - +0.41 / +0.06 / -0.57 mV
+     - 9.28 mV
+     - 13.18 to 13.66 uA
    * - ss_cold (4.5 V, -40 C)
-     - 93 / 96 / 97 nA
-     - -0.64 / +0.49 mV
-     - -2.70 to +3.21 mV
-     - 12.8 to 13.4 uA
+     - 123 / 116 / 109 nA
+     - +0.32 / +0.05 / -0.39 mV
+     - 7.58 mV
+     - 13.02 to 13.52 uA
    * - ff_hot (5.5 V, 105 C)
-     - 123 / 128 / 143 nA
-     - -0.48 / +1.52 mV
-     - -4.00 to +4.28 mV
-     - 12.9 to 13.6 uA
+     - 151 / 143 / 140 nA
+     - +0.63 / +0.18 / -0.78 mV
+     - 10.76 mV
+     - 13.41 to 13.85 uA
 
-MP is 160/1 and MN 40/0.8 because the rest point moves with K_p / K_n, and
-the drain voltage of a short output device changes K. In weak inversion a
-PMOS of L = 0.5 um carries 6.5 times more current at 4.5 V of drain voltage
-than at 0.5 V, and an NMOS 5.8 times. At L = 1 um the ratios are 1.5 and
-1.27, and at L = 0.8 um the NMOS ratio is 1.8 (hand-run ngspice, tt, 27 C).
-MN keeps the shorter length for the falling step at ff_hot.
+MP is 37.5/1 and MN 25/1.5. Both are small, because the charge after a
+crossing scales with N C_gate. The rest point moves with K_p / K_n, and the
+drain voltage of a short output device changes K. In weak inversion a PMOS
+of L = 0.5 um carries 6.5 times more current at 4.5 V of drain voltage than
+at 0.5 V, and an NMOS 5.8 times. At L = 1 um the ratios are 1.5 and 1.27,
+and at L = 0.8 um the NMOS ratio is 1.8 (hand-run ngspice, tt, 27 C). MN at
+1.5 um brought the rest point at VDD - 0.5 V and ff_hot from 2.1 to 0.8 mV
+below IN. MP at 37.5/1 balances the rising step at 5.5 V and 105 C, which
+overshoots more with a wider MP, against the narrowed hold at ff_hot, which
+settles later with a narrower one.
 
 The zone width spreads with mismatch by 1.5 to 2 Iu sigma, and the rest
 current moves as 1/w. ``hold_narrow`` closes the zone of the nominal part
 edge to edge with the pair quarters, which is about 4 sigma and the point
-where the loop is weakest. The wide side is weak in another way: at
-w = 14 Iu the rest current halves and the creep on the line outlasts the
-hold window (review case 43).
+where the loop is weakest. The wide side is weak in another way: with the
+zone opened to twice its width the rest current halves and the creep on the
+line outlasts the hold window (review case 43).
 
-The rest current, the zone and the settling pull against each other. A
-lower K or a wider zone slows the creep after an approach, and a narrower
-zone spreads the rest current more over the samples. With the replicas at
-200/1 and 50/0.8 the nominal rest current was 61 to 97 nA at every corner
-and level, but the extracted rising step at ff_hot ended 5.5 mV below the
-input after its overshoot and crept into the band at 3.06 us. A zone of
-6 Iu with K of 10 Iu2 settled in 2.53 us there (``step``, extracted). Its
-nominal rest current would be near 0.15 uA, and scaling the spread of the
-20 trimmed samples puts its worst sample near 0.4 uA, an estimate that was
-not run. The cell keeps a zone of 8 Iu and K of 10 Iu2.
+The rest current, the zone and the hold pull against each other. A lower K
+or a wider zone slows the creep after an approach, and a narrower zone
+spreads the rest current more over the samples. A zone of 6 Iu with K of
+15 Iu2 held every hold with more margin, but one of 20 trimmed samples
+rested at 0.42 uA at ss_cold (``trim``, extracted). The cell keeps a zone of
+8 Iu and K of 20 Iu2, where the largest rest current of the trimmed samples
+is 0.197 uA (``trim``, ff_hot, extracted).
 
 Budgets
 -------
@@ -250,7 +266,7 @@ Budgets
    * - zone units, replica branches and clamp currents
      - 0.4 uA
    * - rest current in MP and MN, nominal
-     - about 0.1 uA
+     - 0.12 to 0.15 uA
    * - total (specification 16 uA, stretch 10 uA), ``iq`` schematic
      - 13.4 uA
 

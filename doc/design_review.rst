@@ -448,3 +448,25 @@ Checked and found sound by the reader: headroom of every new stack at
 ss_cold and 4.5 V (gns 0.23 V, gnu 0.46 V, vcp 2.12 V), MPD's share of the
 rest (0.2 nA), the replica and clamp threshold mismatch (sigma of ln K 0.14
 PMOS and 0.12 NMOS), the idle current and the hold on 10 pF.
+
+Hold after settling
+-------------------
+
+The hold was rerun with its window opened 3 us after each step, after
+full-scale steps and 0.2 V approaches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - 47
+     - Window 3 us after each step: 10 pF rang (8.61 mV), the line crept
+       (3.47 mV), ff_hot.
+     - serious
+     - Smaller MP and MN, MN longer, K of 20 Iu2.
+     - ``hold``, ``hold_narrow``; crossings recorded.

@@ -302,6 +302,8 @@ def rst_report(results, corners, benches):
 def main():
     parser = argparse.ArgumentParser(description="Run each bench at each crossing corner.")
     parser.add_argument("--config", default=CONFIG)
+    parser.add_argument("--out", type=pathlib.Path, default=OUT,
+                        help=f"folder of the tables, relative to the project (default {OUT})")
     parser.add_argument("--jobs", type=int, default=min(MAX_JOBS, os.cpu_count() or 1),
                         help=f"cores that the runs share, at most {MAX_JOBS}")
     parser.add_argument("--timeout", type=int, default=TIMEOUT_SECONDS,
@@ -318,7 +320,7 @@ def main():
     runs = [(bench, corner["name"]) for bench in benches for corner in corners]
 
     # Remove the last table, so that a broken run leaves none behind
-    out = ROOT / OUT
+    out = ROOT / arguments.out
     out.mkdir(parents=True, exist_ok=True)
     csv_path = out / "crossings.csv"
     rst_path = out / "crossings.rst"
@@ -368,7 +370,7 @@ def main():
     failed = sum(1 for result in results if result["reasons"])
     minutes, seconds = divmod(round(wall), 60)
     log(f"{len(runs)} runs, {failed} failed, wall time {minutes} min {seconds} s")
-    log(f"table in {OUT / 'crossings.csv'}")
+    log(f"table in {arguments.out / 'crossings.csv'}")
     if interrupted:
         return 130
     return 1 if failed else 0

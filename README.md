@@ -12,7 +12,7 @@ common-source output device through a diode mirror. At balance each
 comparator node is four DAC units away from its edge, so the zone is eight
 units wide. Inside it a clamp takes each node's surplus, and the clamp and
 the output device form a translinear loop whose product of currents is set
-by a replica of DAC unit currents, so MP and MN rest near 0.1 uA, a ratio of
+by a replica of DAC unit currents, so MP and MN rest near 0.13 uA, a ratio of
 currents rather than a difference of large ones. Two small devices gated by
 IN pull GP or GN during a large step and are off at rest. A 6-bit current
 DAC moves both edges together to cancel the offset, and a production tester
@@ -78,7 +78,7 @@ The drawn cell has zero DRC errors (KLayout deck and Magic) and an LVS match
 one pair finger to the other side is caught by LVS. Two planted circuit
 faults are caught on the extraction by `signoff run signoff/colbuf.toml`.
 With the replicas drawn at the size of the mirror diodes, `iq` fails
-(32.05 uA against 13.33 uA at tt, schematic), and with DAC bit 5 built at
+(22.39 uA against 13.42 uA at tt, schematic), and with DAC bit 5 built at
 the weight of bit 4, `trim_step_min` fails. The behaviour model was written
 for the earlier cell, whose comparator nodes overlapped, and has not been
 refitted to the rest law of this one, so its settling figures above are far
@@ -88,13 +88,16 @@ crossings of the corners are recorded in `doc/crossings.rst`.
 
 ## Using the IP
 
-Take the 1 uA bias from a current source that can rise to about 1 V. Drive
-the TRIM pins from static levels and write the code that the production
-tester picks. With a capacitive load the buffer needs no compensation network. It holds 10 pF lumped
-or the full line to a fraction of a millivolt. The bias lines start by
-themselves while the supply ramps, and the `function` bench's first level,
-4 us after a 20 us supply ramp, is within 2.4 mV at every sign-off corner
-(1.78, 1.96 and 2.36 mV at tt, ss_cold and ff_hot, `function`, extracted).
+Take the 1 uA bias from a current source that can rise to about 1 V. Drive the
+TRIM pins from static levels and write the code that the production tester
+picks. With a capacitive load the buffer needs no compensation network. In the
+20 us window that opens 3 us after a step, or on 10 pF at OUT's last entry
+into the 5 mV band where that is later, OUT holds within 0.24 mV peak to peak
+on 10 pF and within 1.54 mV on the full line at the sign-off corners (`hold`,
+extracted). The bias lines start by themselves while the supply ramps, and the
+`function` bench's first level, 4 us after a 20 us supply ramp, is within 2.4
+mV at every sign-off corner (1.78, 1.96 and 2.36 mV at tt, ss_cold and ff_hot,
+`function`, extracted).
 
 ### Production trim
 
@@ -130,6 +133,7 @@ specification. Only a run whose last line is `SIGNOFF PASS` is signed off;
 | `make linearity` | fits the behaviour model at the three corners and records its error at all 256 gray levels after trim (about 7 minutes) |
 | `make yield` | records the trimmed static error of 2000 drawn model parts per corner, from the trim samples of the last sign-off run (about 5 minutes with `RECORDS_FLAGS=--reuse`) |
 | `make crossings` | runs the short benches once at the corner crossings, outside CI; results in `doc/crossings.rst` |
+| `make hold-crossings` | runs the `hold` bench at the ten crossings of supply, temperature and process that CI does not run; results in `doc/crossings.rst` |
 | `make test` | runs the pytest cases of the tester, of the trim bench's measurements and of the datasheet script |
 | `make check` | both, as CI does |
 | `.ci/run` | installs what CI needs, runs `make check` with an empty HOME and prints `signoff/pending` |
@@ -148,8 +152,8 @@ simulations shared the machine.
 | `xschem/` | leaf cells `colbuf_bias`, `colbuf_input`, `colbuf_trimdac`, `colbuf_cmpp`, `colbuf_cmpn`, `colbuf_output` |
 | `spice/colbuf.spice` | top level |
 | `layout/` | Magic script of the whole buffer and the picture script |
-| `crossings/` | configuration of the crossing runs |
-| `bench/` | ngspice benches `step`, `hold` and `function`, and the commands `iq`, `trim`, `trimdac`, `hold_narrow` and `model` with their decks |
+| `crossings/` | configurations of the crossing runs |
+| `bench/` | ngspice benches `step` and `function`, and the commands `iq`, `trim`, `trimdac`, `hold`, `hold_narrow` and `model` with their decks |
 | `tester/` | production trim tester |
 | `tests/` | pytest cases, with their inputs in `tests/cases/` |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
