@@ -59,9 +59,8 @@ TITLES = {
     "settle_fall": "Settling, falling",
     "static_error": "Static error after trim",
     "offset_sigma": "Untrimmed offset sigma",
-    "ripple_lumped": "Hold ripple, 10 pF, window from 3 us after each step "
-                     "or from OUT's last entry into the 5 mV band, whichever is later",
-    "ripple_line": "Hold ripple, column line, window from 3 us after each step",
+    "ripple_lumped": "Hold ripple, 10 pF",
+    "ripple_line": "Hold ripple, column line",
     "limit_cycle_lumped": "Current pulses, 10 pF, in the same window",
     "limit_cycle_line": "Current pulses, column line, in the same window",
     "trim_step_min": "Trim step, smallest",
@@ -70,6 +69,17 @@ TITLES = {
     "model_settle": "Model settling against transistors",
     "function_tt": "Gray-level misses after a supply ramp, tt",
     "function": "Gray-level misses after a supply ramp",
+}
+
+
+# The rows whose conditions the table states more closely than the
+# specification's short text, in the terms of the specification's step row
+ABOUT = {
+    "ripple_lumped": "peak-to-peak over the 20 us window that opens 3 us after each step "
+                     "(on 10 pF at OUT's last entry into the 5 mV band, where that is later), "
+                     "10 pF lumped load",
+    "ripple_line": "peak-to-peak over the 20 us window that opens 3 us after each step, "
+                   "full column line",
 }
 
 
@@ -240,7 +250,7 @@ def table_rows(limits, config, values, pending, spec_dir):
         bench = spec["figure"].split(".")[0]
         corners = spec.get("corners", all_corners)
         title = TITLES.get(name, name)
-        about = f"{title} (``{name}``)\n\n{rst_text(spec['about'])}"
+        about = f"{title} (``{name}``)\n\n{rst_text(ABOUT.get(name, spec['about']))}"
         unit = spec.get("unit", "")
 
         # Escape a unit such as %, which alone in a cell reads as a transition

@@ -107,6 +107,17 @@ def test_table_pending_row(spec_dir):
     assert "the model is not built yet." in rows[2][8]
 
 
+def test_table_ripple_window(spec_dir):
+    limits = {"corner": LIMITS["corner"],
+              "spec": [{"name": "ripple_lumped", "figure": "hold.ripple_lumped_mv", "max": 2,
+                        "unit": "mV", "about": "peak-to-peak over 20 us after settling"}]}
+    config = {"name": "colbuf", "bench": [{"name": "hold"}]}
+    table = {"ripple_lumped": [("tt", 0.1, "mV", "schematic"), ("ss_cold", 0.2, "mV", "schematic")]}
+    rows = datasheet.table_rows(limits, config, table, PENDING, spec_dir)
+    assert "window that opens 3 us after each step" in rows[0][0]
+    assert "after settling" not in rows[0][0]
+
+
 def test_table_missing_row(spec_dir):
     table = values()
     del table["settle"]
