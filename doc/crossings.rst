@@ -86,11 +86,12 @@ match with ``signoff extract signoff/colbuf.toml``. Each run is a
 simulates the extraction. Each run keeps its extraction, deck and log in
 ``build/signoff/colbuf_crossings.sim.BENCH.CORNER``.
 
-The runs share four cores. A run of ``iq``, ``step`` or ``hold`` takes one,
-and a run of ``trimdac`` takes all four, because the bench runs four runs of
-codes at once. The ``trimdac`` runs therefore go one at a time. The full run
-below took 13 minutes 38 seconds, of which the four ``trimdac`` runs took
-about 12 minutes.
+The runs share four cores. A run of ``iq`` or ``step`` takes one, a run of
+``hold`` two, because the bench runs its two loads side by side, and a run of
+``trimdac`` all four, because the bench runs four runs of codes at once. The
+``trimdac`` runs therefore go one at a time. The full run below took
+22 minutes 36 seconds while the hold crossings shared the machine, of which
+the four ``trimdac`` runs took about 16 minutes.
 
 The command prints each run as it starts and ends, then a table of all the
 figures. It writes these files.
@@ -126,10 +127,11 @@ Results
 These figures come from one run of ``python3 scripts/crossings.py``, the
 command that ``make crossings`` runs after it has rebuilt the flat netlist.
 Each is the figure that the named bench printed at the named crossing on the
-C-only extraction of the drawn cell (extracted). Apart from its comment line,
-this extraction is the same as the one that the latest sign-off run of
-``signoff/colbuf.toml`` simulated. The ``hold`` bench integrates with gear
-and counts current pulses above 100 nA.
+C-only extraction of the drawn cell (extracted). The drawn cell is that of
+commit 5972186, the one of the README's results table. The ``hold`` bench
+integrates with gear, counts current pulses above 100 nA, and opens each
+20 us window 3 us after its step, or on 10 pF at OUT's last entry into the
+5 mV band where that is later.
 
 .. list-table::
    :header-rows: 1
@@ -144,45 +146,45 @@ and counts current pulses above 100 nA.
    * - Quiescent current
      - at most 16 uA, stated at 5.0 V and 27 C
      - ``iq``
-     - 13.67 uA
-     - 13.17 uA
-     - 13.20 uA
-     - 13.54 uA
+     - 13.72 uA
+     - 13.23 uA
+     - 13.25 uA
+     - 13.60 uA
    * - Bias headroom, smallest VDS minus VDSAT
      - no limit, the bench checks at least 50 mV
      - ``iq``
      - 171.6 mV
-     - 135.7 mV
+     - 174.7 mV
      - 146.1 mV
-     - 143.1 mV
+     - 189.1 mV
    * - Settling, rising
      - at most 3 us
      - ``step``
-     - 1.63 us
-     - 1.58 us
-     - 1.18 us
-     - 2.00 us
+     - 1.90 us
+     - 1.95 us
+     - 1.61 us
+     - 2.26 us
    * - Settling, falling
      - at most 3 us
      - ``step``
-     - 2.16 us
-     - 2.75 us
-     - 1.36 us
-     - 2.91 us
+     - 1.95 us
+     - 2.05 us
+     - 1.61 us
+     - 2.35 us
    * - Hold ripple, 10 pF
      - at most 2 mV
      - ``hold``
-     - 0.0122 mV
-     - 0.192 mV
-     - 0.0145 mV
-     - 0.181 mV
+     - 0.121 mV
+     - 0.219 mV
+     - 0.112 mV
+     - 0.423 mV
    * - Hold ripple, column line
      - at most 2 mV
      - ``hold``
-     - 0.273 mV
-     - 0.496 mV
-     - 0.338 mV
-     - 0.313 mV
+     - 0.502 mV
+     - 1.956 mV
+     - 1.331 mV
+     - 1.587 mV
    * - Current pulses above 100 nA, 10 pF
      - none
      - ``hold``
@@ -200,62 +202,135 @@ and counts current pulses above 100 nA.
    * - Trim step, smallest
      - at least 0.5 mV
      - ``trimdac``
-     - 0.666 mV
-     - 1.090 mV
-     - 0.673 mV
-     - 1.075 mV
+     - 0.667 mV
+     - 1.091 mV
+     - 0.674 mV
+     - 1.076 mV
    * - Trim step, largest
      - at most 1.5 mV
      - ``trimdac``
-     - 0.745 mV
-     - 1.218 mV
-     - 0.758 mV
-     - 1.199 mV
+     - 0.747 mV
+     - 1.215 mV
+     - 0.759 mV
+     - 1.197 mV
    * - Trim half-range, smaller
      - stretch, at least 12 mV
      - ``trimdac``
-     - 21.7 mV
-     - 35.2 mV
-     - 22.0 mV
-     - 34.7 mV
+     - 21.8 mV
+     - 35.4 mV
+     - 22.1 mV
+     - 34.9 mV
    * - Dead-zone width
      - no limit
      - ``trimdac``
-     - 5.66 mV
-     - 8.48 mV
-     - 5.87 mV
-     - 8.22 mV
+     - 7.31 mV
+     - 11.10 mV
+     - 7.58 mV
+     - 10.76 mV
    * - Zone centre at mid code
      - design aim 0.3 mV
      - ``trimdac``
-     - 0.20 mV
-     - -0.11 mV
-     - 0.10 mV
-     - -0.05 mV
+     - 0.93 mV
+     - 0.77 mV
+     - 0.87 mV
+     - 0.78 mV
 
 All 16 runs printed their figures. No figure misses its limit at any
-crossing. The closest to its limit is the falling step at ff_passives_high,
-2.91 us, which is 89 ns inside the 3 us limit (``step``, ff_passives_high,
-extracted). The falling step at ff_hot_low follows with 2.75 us (``step``,
-ff_hot_low, extracted). These runs used the drawn cell of commit 5d60235,
-the one of the README's results table.
+crossing. The closest to its limit is the hold ripple on the column line at
+ff_hot_low, 1.956 mV against 2 mV, after the full-scale fall (``hold``,
+ff_hot_low, extracted). The slowest step is the falling one at
+ff_passives_high, 2.35 us (``step``, ff_passives_high, extracted).
 
 The falling step is the slower one at every crossing, and it is slowest with
-fast transistors. The sign-off corner ff_hot, fast transistors with fast
-passives at 5.5 V, reads 2.65 us rising and 2.69 us falling on the same
-extraction (``step``, ff_hot, extracted, in the latest sign-off run of
-``signoff/colbuf.toml``). Slow passives at the same supply and temperature
-add 0.22 us to the falling step and take 0.65 us off the rising step.
+fast transistors and slow passives. The sign-off corner ff_hot, fast
+transistors with fast passives at 5.5 V, reads 1.99 us rising and 2.21 us
+falling on the same extraction (``step``, ff_hot, extracted, in the sign-off
+run of commit 5972186). Slow passives at the same supply and temperature add
+0.14 us to the falling step and 0.27 us to the rising step. The ``trimdac``
+figures at ss_passives_low and ff_passives_high are those of the sign-off
+corners ss_cold and ff_hot, which differ from them in the passives alone.
+
+Hold at the crossings of supply, temperature and process
+--------------------------------------------------------
+
+The hold ripple on the line comes nearest its limit in the runs above, so the
+``hold`` bench also runs at the ten crossings of 4.5 and 5.5 V, -40 and 105 C
+and the tt, ss and ff transistors that the sign-off corners leave out.
+Passives go with the transistors, high with ss and low with ff, as in the
+sign-off corners. The configuration is
+``crossings/colbuf_hold_crossings.toml``, and the run is::
+
+   make hold-crossings
+
+It writes ``build/crossings/hold/crossings.csv`` and ``crossings.rst``. The
+figures below come from one such run on the drawn cell of commit 5972186
+(``hold``, extracted at each crossing).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Hold ripple, 10 pF
+     - Hold ripple, column line
+     - Current pulses, 10 pF and line
+   * - tt_4v5_cold (tt, 4.5 V, -40 C)
+     - 0.131 mV
+     - 1.494 mV
+     - 0
+   * - tt_4v5_hot (tt, 4.5 V, 105 C)
+     - 0.260 mV
+     - 1.933 mV
+     - 0
+   * - tt_5v5_cold (tt, 5.5 V, -40 C)
+     - 0.170 mV
+     - 0.678 mV
+     - 0
+   * - tt_5v5_hot (tt, 5.5 V, 105 C)
+     - 0.330 mV
+     - 1.626 mV
+     - 0
+   * - ss_4v5_hot (ss, 4.5 V, 105 C)
+     - 0.224 mV
+     - 1.845 mV
+     - 0
+   * - ss_5v5_cold (ss, 5.5 V, -40 C)
+     - 0.121 mV
+     - 0.502 mV
+     - 0
+   * - ss_5v5_hot (ss, 5.5 V, 105 C)
+     - 0.386 mV
+     - 1.553 mV
+     - 0
+   * - ff_4v5_cold (ff, 4.5 V, -40 C)
+     - 0.121 mV
+     - 1.326 mV
+     - 0
+   * - ff_4v5_hot (ff, 4.5 V, 105 C)
+     - 0.219 mV
+     - 1.956 mV
+     - 0
+   * - ff_5v5_cold (ff, 5.5 V, -40 C)
+     - 0.173 mV
+     - 1.076 mV
+     - 0
+
+All ten runs printed their figures, and every one holds the 2 mV limit with
+no current pulse. The largest ripple on the line is 1.956 mV at ff_4v5_hot,
+and on 10 pF 0.386 mV at ss_5v5_hot. At each process the line ripple is
+largest at 4.5 V and 105 C. Two of these crossings are corners of the
+crossing runs above, ss_5v5_cold as ss_cold_high and ff_4v5_hot as
+ff_hot_low, and they printed the same figures there. The ten runs took
+13 minutes 48 seconds on four cores, while the runs above shared the
+machine's other four.
 
 Step on the worst trimmed ff_hot samples
 ----------------------------------------
 
 The ``trim`` bench of the sign-off trims 20 mismatch samples at each corner.
-In the latest sign-off run of ``signoff/colbuf.toml``, a CI run on a clean
-clone whose folders are copied to ``build/ci_final_signoff``, the largest
-static errors after trim at ff_hot were those of samples 14 and 13, followed
-by sample 19 (``trim``, ff_hot, extracted). A step deck was run on each of
-these three samples at its trim code, and once without mismatch at mid code.
+In the sign-off run of ``signoff/colbuf.toml`` by ``.ci/run`` on a clean
+clone at commit 5972186, the largest static errors after trim at ff_hot were
+those of samples 2, 19 and 11 (``trim``, ff_hot, extracted). A step deck was
+run on each of these three samples at its trim code.
 
 .. list-table::
    :header-rows: 1
@@ -267,47 +342,47 @@ these three samples at its trim code, and once without mismatch at mid code.
      - Settling, rising
      - Settling, falling
      - View
-   * - 14
-     - 14
-     - 33
-     - 2.397 mV
-     - 1.867 us
-     - 3.015 us, miss
-     - extracted
-   * - 13
-     - 13
-     - 33
-     - 1.829 mV
-     - 2.552 us
-     - 2.628 us
+   * - 2
+     - 2
+     - 35
+     - 1.721 mV
+     - 2.198 us
+     - 2.258 us
      - extracted
    * - 19
      - 19
-     - 31
-     - 1.676 mV
+     - 29
+     - 1.565 mV
+     - 1.904 us
+     - 2.174 us
+     - extracted
+   * - 11
+     - 11
+     - 34
+     - 1.523 mV
      - 2.022 us
-     - 2.740 us
+     - 2.207 us
      - extracted
    * - none, mismatch off
      - 1
      - 32
      - not trimmed
-     - 2.645 us
-     - 2.687 us
+     - 1.994 us
+     - 2.208 us
      - extracted
 
-All figures in the table are at ff_hot. Sample 14 misses the 3 us limit on
-its falling step by 15 ns, and this case is listed in ``signoff/pending``.
-The other two samples settle within the limit both ways. The part without
-mismatch reads 2.645 us rising and 2.687 us falling.
-The static errors come from the ``trim`` bench, and the settling times from
-the step deck below.
+All figures in the table are at ff_hot, and every sample settles within the
+3 us limit both ways. The slowest is the falling step of sample 2, 2.258 us.
+The static errors come from the ``trim`` bench and the settling times of the
+three samples from the step deck below. The row without mismatch gives the
+figures that the sign-off's ``step`` printed at ff_hot in the same run; the
+deck below was not run without mismatch.
 
 The deck is ``bench/step.spice`` with the instance named ``xd``, as in
 ``run2.sp``, and its TRIM0 to TRIM5 pins at the sample's code, TRIM0 being the
 lowest bit. At its top it includes the sample's ``header.spice`` and then
-``cells.spice`` from the copied trim folder,
-``build/ci_final_signoff/spec/trim/ff_hot_sample_N``, in the order of that
+``cells.spice`` from the trim folder of that run,
+``build/signoff/colbuf/spec/trim/ff_hot_sample_N``, in the order of that
 folder's ``run2.sp``. The header sets the corner, the seed and the mismatch
 switch, and ``cells.spice`` is the extraction that the trim bench simulated.
 After the run the deck lists ``delvto`` of every transistor with
@@ -315,13 +390,8 @@ After the run the deck lists ``delvto`` of every transistor with
 copy of the trim folder's ``.spiceinit``, which sets the hsa compatibility
 mode that the kit's models need.
 
-The listing of each sample is identical to the one in its ``run2.log``, so
-the deck draws the same mismatch as the trim bench. For the row without
-mismatch, the deck takes the header of sample 19 with the mismatch switch off
-and the seed of the sign-off's ``step`` run, which makes it the header of
-that run apart from its comment line, and sets the pins to mid code. It
-reads 2.645 us rising and 2.687 us falling, the figures that the sign-off's
-``step`` printed at ff_hot.
+The listing of each sample is identical, line for line, to the one in its
+``run2.log``, so the deck draws the same mismatch as the trim bench.
 
 Only these three samples were stepped. The other 17 samples at ff_hot and
 the trimmed samples at tt and ss_cold were not, and neither were the

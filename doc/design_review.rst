@@ -348,8 +348,8 @@ covers it.
      - Crossings and the worst trimmed ff_hot samples run on the
        extraction.
      - ``make crossings`` (extracted): every figure met, falling step
-       2.89 us at ff_passives_high. ``step`` on ff_hot samples 19, 9 and 6
-       at their codes: at most 2.85 us (extracted), see doc/crossings.rst.
+       2.35 us at ff_passives_high. ``step`` on ff_hot samples 2, 19 and 11
+       at their codes: at most 2.26 us (extracted), see Crossing runs.
    * - 32
      - NT's label said 0.1 uA where it carries 0.5 uA.
      - moderate

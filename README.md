@@ -45,44 +45,49 @@ The subcircuit is `colbuf VDD VSS IBIAS IN OUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRI
 ## Results
 
 Figures from `signoff run signoff/colbuf.toml` on the C-only extraction of
-the drawn cell, run by `.ci/run` on a clean clone at commit 5d60235, with
+the drawn cell, run by `.ci/run` on a clean clone at commit 5972186, with
 the bench and corner of each run. Mismatch figures come from 20 fixed-seed
 samples per corner. `signoff/colbuf_core.toml` judges the drawn cell on its
-own with DRC, LVS and the `step` bench.
+own with DRC, LVS and the `step` bench. Each hold window lasts 20 us and opens
+3 us after its step, or on 10 pF at OUT's last entry into the 5 mV band of the
+input where that is later. The holds follow full-scale steps both ways and
+0.2 V approaches from below and from above to 1.5 V, mid range and VDD-0.5 V,
+and each ripple figure is the worst of them.
 
 | Row | Limit | tt | ss_cold (4.5 V, -40 C) | ff_hot (5.5 V, 105 C) | Bench, view |
 |---|---|---|---|---|---|
-| Quiescent current | at most 16 uA (stretch 10) | 13.35 uA | | | `iq`, extracted |
-| Quiescent current, every trimmed sample | at most 16 uA | 13.26 to 13.60 uA | | | `trim`, extracted |
-| Rest current of MP and MN, every trimmed sample (project row) | at most 0.3 uA | 0.085 to 0.194 uA | 0.073 to 0.206 uA | 0.108 to 0.221 uA | `trim`, extracted |
-| Settling, rising, far end, 5 mV | at most 3 us | 1.46 us | 1.34 us | 2.65 us | `step`, extracted |
-| Settling, falling | at most 3 us | 2.20 us | 1.53 us | 2.69 us | `step`, extracted |
-| Static error after trim, worst of 20 | at most 4 mV | 1.53 mV | 1.40 mV | 2.40 mV | `trim`, extracted |
-| Untrimmed offset sigma | stretch, at most 3 mV | 1.28 mV | 1.27 mV | 1.29 mV | `trim`, extracted |
-| Hold ripple, 10 pF | at most 2 mV | 0.019 mV | 0.014 mV | 0.242 mV | `hold`, extracted |
-| Hold ripple, column line | at most 2 mV | 0.51 mV | 0.37 mV | 0.24 mV | `hold`, extracted |
+| Quiescent current | at most 16 uA (stretch 10) | 13.40 uA | | | `iq`, extracted |
+| Quiescent current, every trimmed sample | at most 16 uA | 13.18 to 13.66 uA | | | `trim`, extracted |
+| Rest current of MP and MN, every trimmed sample (project row) | at most 0.3 uA | 0.119 to 0.185 uA | 0.103 to 0.183 uA | 0.136 to 0.197 uA | `trim`, extracted |
+| Settling, rising, far end, 5 mV | at most 3 us | 1.81 us | 1.84 us | 1.99 us | `step`, extracted |
+| Settling, falling | at most 3 us | 1.94 us | 1.74 us | 2.21 us | `step`, extracted |
+| Static error after trim, worst of 20 | at most 4 mV | 1.23 mV | 1.02 mV | 1.72 mV | `trim`, extracted |
+| Untrimmed offset sigma | stretch, at most 3 mV | 1.58 mV | 1.57 mV | 1.60 mV | `trim`, extracted |
+| Hold ripple, 10 pF | at most 2 mV | 0.128 mV | 0.114 mV | 0.234 mV | `hold`, extracted |
+| Hold ripple, column line | at most 2 mV | 0.88 mV | 1.44 mV | 1.54 mV | `hold`, extracted |
 | Current pulses above 100 nA, 10 pF and line | none | 0 | 0 | 0 | `hold`, extracted |
-| Hold ripple with the zone closed edge to edge, 10 pF, worst of 1.5 V, mid and VDD-0.5 V | at most 2 mV | 0.016 mV | 0.012 mV | 0.040 mV | `hold_narrow`, extracted |
-| Hold ripple with the zone closed edge to edge, line | at most 2 mV | 0.019 mV | 0.014 mV | 0.050 mV | `hold_narrow`, extracted |
+| Hold ripple with the zone closed edge to edge, 10 pF | at most 2 mV | 0.099 mV | 0.091 mV | 0.324 mV | `hold_narrow`, extracted |
+| Hold ripple with the zone closed edge to edge, line | at most 2 mV | 0.211 mV | 0.156 mV | 0.241 mV | `hold_narrow`, extracted |
 | Current pulses, zone closed edge to edge | none | 0 | 0 | 0 | `hold_narrow`, extracted |
-| Trim step, smallest | at least 0.5 mV | 0.858 mV | 0.673 mV | 1.075 mV | `trimdac`, extracted |
-| Trim step, largest | at most 1.5 mV | 0.964 mV | 0.758 mV | 1.199 mV | `trimdac`, extracted |
-| Trim half-range, smaller | stretch, at least 12 mV | 27.9 mV | 22.0 mV | 34.7 mV | `trimdac`, extracted |
-| Zone centre at mid code | (design aim 0.3 mV) | +0.075 mV | +0.105 mV | -0.050 mV | `trimdac`, extracted |
+| Trim step, smallest | at least 0.5 mV | 0.860 mV | 0.674 mV | 1.076 mV | `trimdac`, extracted |
+| Trim step, largest | at most 1.5 mV | 0.963 mV | 0.759 mV | 1.197 mV | `trimdac`, extracted |
+| Trim half-range, smaller | stretch, at least 12 mV | 28.1 mV | 22.1 mV | 34.9 mV | `trimdac`, extracted |
+| Zone centre at mid code | (design aim 0.3 mV) | +0.96 mV | +0.87 mV | +0.78 mV | `trimdac`, extracted |
 | Gray-level misses after a supply ramp | none | 0 | 0 | 0 | `function`, extracted |
-| Settling, worse of both, drawn cell | at most 3 us | 2.20 us | 1.53 us | 2.69 us | `step`, extracted (`colbuf_core`) |
-| Model settling against transistors, worse of rise and fall | at most 10 % | 216 % | 24 % | 72 % | `model`, extracted |
+| Settling, worse of both, drawn cell | at most 3 us | 1.94 us | 1.84 us | 2.21 us | `step`, extracted (`colbuf_core`) |
+| Model settling against transistors, worse of rise and fall | at most 10 % | 35 % | 33 % | 25 % | `model`, extracted |
 
 The drawn cell has zero DRC errors (KLayout deck and Magic) and an LVS match
 (`signoff run signoff/colbuf_core.toml`), and the planted fault that wires
 one pair finger to the other side is caught by LVS. Two planted circuit
 faults are caught on the extraction by `signoff run signoff/colbuf.toml`.
 With the replicas drawn at the size of the mirror diodes, `iq` fails
-(22.39 uA against 13.42 uA at tt, schematic), and with DAC bit 5 built at
-the weight of bit 4, `trim_step_min` fails. The behaviour model was written
-for the earlier cell, whose comparator nodes overlapped, and has not been
-refitted to the rest law of this one, so its settling figures above are far
-off. Rows that are not met yet are listed, with their reasons, in
+(22.57 uA against 13.40 uA at tt, extracted), and with DAC bit 5 built at
+the weight of bit 4, `trim_step_min` fails (-13.26, -10.43 and -16.50 mV at
+tt, ss_cold and ff_hot, extracted). The behaviour model was written for the
+earlier cell, whose comparator nodes overlapped, and has not been refitted
+to the rest law of this one, so its settling misses the 10 % limit at every
+corner. Rows that are not met yet are listed, with their reasons, in
 `signoff/pending`, which CI prints at the end of every run. The runs at the
 crossings of the corners are recorded in `doc/crossings.rst`.
 
@@ -95,8 +100,8 @@ picks. With a capacitive load the buffer needs no compensation network. In the
 into the 5 mV band where that is later, OUT holds within 0.24 mV peak to peak
 on 10 pF and within 1.54 mV on the full line at the sign-off corners (`hold`,
 extracted). The bias lines start by themselves while the supply ramps, and the
-`function` bench's first level, 4 us after a 20 us supply ramp, is within 2.4
-mV at every sign-off corner (1.78, 1.96 and 2.36 mV at tt, ss_cold and ff_hot,
+`function` bench's first level, 3 us after a 20 us supply ramp, is within 2.6
+mV at every sign-off corner (1.89, 2.56 and 1.84 mV at tt, ss_cold and ff_hot,
 `function`, extracted).
 
 ### Production trim
@@ -126,7 +131,7 @@ specification. Only a run whose last line is `SIGNOFF PASS` is signed off;
 
 | Command | What it does |
 |---|---|
-| `make signoff` | netlists the xschem cells, draws the layout and runs both sign-off configurations (about 47 minutes on 8 cores) |
+| `make signoff` | netlists the xschem cells, draws the layout and runs both sign-off configurations (about 30 minutes on 8 cores) |
 | `make layout` | draws the buffer in Magic from the netlist into `build/layout/colbuf.gds` |
 | `make layout-png` | writes the picture `doc/layout.png` |
 | `make datasheet` | writes the datasheet's table `doc/datasheet_table.rst` and its plots in `doc/plots/` from the last sign-off run in a few minutes, or from another run with `DATASHEET_FLAGS=--signoff-dir=DIR` |
@@ -138,12 +143,11 @@ specification. Only a run whose last line is `SIGNOFF PASS` is signed off;
 | `make check` | both, as CI does |
 | `.ci/run` | installs what CI needs, runs `make check` with an empty HOME and prints `signoff/pending` |
 
-CI wall time on 8 cores was 24 minutes 47 seconds for the whole of
-`.ci/run` on a clean clone at commit 5d60235, with nothing else running,
-17.9 minutes of it in the rows of `signoff run signoff/colbuf.toml` on the
-extraction and 6.0 minutes in its two planted circuit faults. An earlier run
-of the same configuration took 40 minutes 58 seconds while other
-simulations shared the machine.
+CI wall time on 8 cores was 29 minutes 46 seconds for the whole of
+`.ci/run` on a clean clone at commit 5972186, with no other simulation of
+the project running, 22.0 minutes of it in the rows of
+`signoff run signoff/colbuf.toml` on the extraction and 6.7 minutes in its
+two planted circuit faults.
 
 ## Files
 
