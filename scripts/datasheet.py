@@ -18,7 +18,7 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
-from hold import BAND, LOAD_TITLES, LOADS, OPENS, STEPS  # noqa: E402
+from hold import BAND, LOAD_TITLES, LOADS, OPENS, STEPS, WINDOW  # noqa: E402
 from hold import read_waveform as read_hold_waveform  # noqa: E402
 from spicerun import FAILURE, BenchError  # noqa: E402
 
@@ -73,13 +73,13 @@ TITLES = {
 
 
 # The rows whose conditions the table states more closely than the
-# specification's short text, in the terms of the specification's step row
+# specification's short text, with the hold bench's own window
+HOLD_WINDOW = (f"peak-to-peak over the {WINDOW * 1e6:g} us window that opens "
+               f"{OPENS * 1e6:g} us after each step")
 ABOUT = {
-    "ripple_lumped": "peak-to-peak over the 20 us window that opens 3 us after each step "
-                     "(on 10 pF at OUT's last entry into the 5 mV band, where that is later), "
-                     "10 pF lumped load",
-    "ripple_line": "peak-to-peak over the 20 us window that opens 3 us after each step, "
-                   "full column line",
+    "ripple_lumped": f"{HOLD_WINDOW} (on 10 pF at OUT's last entry into the {BAND * 1e3:g} mV "
+                     "band, where that is later), 10 pF lumped load",
+    "ripple_line": f"{HOLD_WINDOW}, full column line",
 }
 
 
